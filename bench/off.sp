@@ -1,0 +1,93 @@
+off: input current after shut-down, auxiliary rail held by the converter
+.include ../spice/ind100n.spice
+.include ../spice/ring4.spice
+.include ../spice/footer.spice
+.include ../spice/rgate.spice
+.include ../spice/dickson6.spice
+.include ../spice/caux.spice
+.include ../spice/negpump.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param edge = 100p
+.param tphi = 40n
+.param phi_start = 0.8u
+
+* SOURCE
+vsrc src_open 0 pwl(0 0 10n 0 110n {vsrc})
+rsrc src_open vin 5
+
+* OSCILLATOR, PUMP AND FOOTER AS THE TOP LEVEL CONNECTS THEM
+xl1 vin phia ind100n
+xl2 vin phib ind100n
+xl3 vin phia ind100n
+xl4 vin phib ind100n
+xring phia phib phia phib src 0 ring4
+xfoot src vg 0 footer
+xrg vin vg rgate
+xpump vin vg phia phib vaux 0 dickson6
+xcaux vaux 0 caux
+
+* START-UP KICK
+* 0.79 uA rms over 0 to 1.6 GHz, the ring's own noise at d1 from the noise bench at tt
+itr 0 phia trrandom(2 0.31n 0 0.79u 0)
+
+* CONVERTER
+* holds the auxiliary rail and the logic supply from the start, and does not load vin
+vconv conv 0 1.0
+rconv conv vaux 1k
+vlogic logic 0 pwl(0 0 100n 0 400n {vdd})
+rlogic logic vdd18 1
+
+* PHASE DRIVERS
+* sequencer timing at a 50 MHz clock, each phase high for 10 ns with 10 ns gaps, started once the
+* ring is running; the kit's and2_0 and nor3b_1 are the sequencer's own output cells
+vphi phi_in 0 pulse(0 {vdd} {phi_start} {edge} {edge} {tphi/4 - edge} {tphi})
+vphib phib_in 0 pulse({vdd} 0 {phi_start + tphi/2} {edge} {edge} {tphi/4 - edge} {tphi})
+xdphi phi_in vdd18 0 0 vdd18 vdd18 pump_phi sky130_fd_sc_hd__and2_0
+xdphib phib_in 0 vdd18 0 0 vdd18 vdd18 pump_phib sky130_fd_sc_hd__nor3b_1
+* sequencer output wires
+cphi pump_phi 0 10f
+cphib pump_phib 0 10f
+xneg pump_phi pump_phib vdd18 0 vg negpump
+
+.control
+set num_threads=1
+save v(vg) v(phia) v(phib) v(pump_phi) i(vsrc)
+
+* The kick is set to zero 0.7 us after the first phase, once the ring has stopped, because its 0.31 ns
+* steps would cost about 7 CPU s per microsecond while the pump rails settle.
+stop when time > 1.5u
+tran 0.1n 30u 0 10n
+alter @itr[pwl] = [ 0 0 1 0 ]
+delete all
+resume
+rusage totcputime
+
+* RING BEFORE SHUT-DOWN
+let diff = v(phia) - v(phib)
+meas tran run_max max diff from=0.5u to=0.75u
+meas tran run_min min diff from=0.5u to=0.75u
+let swing_run_mv = (run_max - run_min) * 1e3
+
+* SHUT-DOWN
+* vg below -0.6 V keeps the footer under 0.5 uA at ff, 70 C and 0.3 V across it
+let vg_target = -0.6
+meas tran phi_first when v(pump_phi)=0.9 rise=1
+meas tran vg_low when v(vg)=$&vg_target fall=1
+let vneg_time_us = (vg_low - phi_first) * 1e6
+
+* LATE WINDOW, 100 PHI PERIODS
+* The dickson6 nodes recharge from the held rail for some 20 us at ss, 70 C, and their displacement
+* current flows back into the source, so the window starts well after that.
+meas tran isrc_avg avg i(vsrc) from=26u to=30u
+meas tran vg_v avg v(vg) from=26u to=30u
+meas tran vg_early avg v(vg) from=22u to=26u
+meas tran off_max max diff from=26u to=30u
+meas tran off_min min diff from=26u to=30u
+let iin_ua = abs(isrc_avg) * 1e6
+let vg_drift_mv = (vg_v - vg_early) * 1e3
+let swing_off_mv = (off_max - off_min) * 1e3
+print swing_run_mv vneg_time_us iin_ua vg_v vg_drift_mv swing_off_mv
+wrdata WRFILE i(vsrc) v(vg)
+.endc
+.end

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification, the plan and the
+kit's model cards. They worked concrete cases through it and reported the faults below, each with
+its failing case. The plan was fixed before the circuits were written. A second reading added C1 and
+C2. Each row names the test or run that covers the case in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - Native devices at L = 0.5 um fall in the depletion-mode model bin (Vth near -0.1 to -0.3 V),
+       sit in triode at V_G = V_D, and give too little gain and too much current.
+     - Ring and pump devices at L = 0.65 to 0.9 um. The budget sweeps ring4 itself, so it uses the
+       drawn L and W. The footer is the one native device left in the lower bin, on purpose, because
+       it only has to conduct.
+     - Bench ``sweep`` (budget) at every corner; bench ``osc`` at every corner.
+   * - R2
+     - fatal
+     - The pump clock is bounded by twice the device headroom, so six stages cannot hold 0.8 V while
+       they deliver the charge that 20 pF needs in 5 us.
+     - The pump is budgeted as a load line: at least 3.4 uA at vaux = 0.8 V from 150 mV.
+     - Bench ``rise`` prints ``pump_ua_at_800mv`` beside ``t_aux_us`` at every corner.
+   * - R3
+     - fatal
+     - A PMOS output switch driven between 0 and vdd18 never conducts from vg into a plate at
+       -vdd18, and with wells at vin the gate oxide sees 2.28 V.
+     - Switch gates kicked below ground through their own capacitors, cross-coupled clamps,
+       non-overlapping phi and phib, n-wells at vss.
+     - Bench ``off`` prints ``vg_v`` and ``iin_ua`` at every corner; bench ``macro``.
+   * - R4
+     - fatal
+     - After done nothing holds vaux, so pgood drains it, en falls and the chip cycles.
+     - Pin requirement: the converter holds vaux at 1.0 V once vdd18 is up. The macro bench models
+       it, runs 20 us past done and prints en at the end. The sequencer stays off until reset.
+     - Bench ``macro`` prints ``en_end_v`` at every corner.
+   * - R5
+     - serious
+     - With vdd18 and rst_n up before the source, a latch-type level shifter can power up high and
+       the sequencer shuts the footer before the ring has started.
+     - lshift output low whenever vaux is absent. The debounce stays level-based.
+     - Bench ``pgood`` and the lshift case with vdd18 and rst_n before the source.
+   * - R6
+     - serious
+     - The 120 mV is shared by the source resistance, the inductor loss and the footer, which leaves
+       little gain at ff_hot.
+     - One headroom line per corner, printed by the osc bench. The inductor keeps its loss as a
+       series resistance, which also gives its DC drop.
+     - Bench ``osc`` prints ``source_drop_mv``, ``inductor_drop_mv``, ``footer_drop_mv`` and
+       ``headroom_mv``.
+   * - R7
+     - serious
+     - The paper's C_T omits the 4 Cgd of the antiphase neighbours, and six pump capacitors on four
+       drains detune two tanks.
+     - C_T from the simulated frequency, G_P = R_s C_T / L, pump capacitors split in halves over the
+       in-phase drains.
+     - Bench ``osc`` prints ``freq_mhz``; the budget takes C_T from its own AC run.
+   * - R8
+     - serious
+     - The coupling capacitor leaves vg at 0.8 vin after a source step for about 100 us.
+     - Footer and first pump device are sized at vg = 0.8 vin.
+     - Bench ``rise`` at ss_cold; bench ``off``.
+   * - R9
+     - serious
+     - The bench table exceeded its own CPU budget, mostly in the ss_cold macro run and the vddmin
+       search.
+     - Short pgood ramps, vddmin capped at four trials, the macro run capped in length.
+     - Wall time of the sign-off run, recorded in the README.
+   * - R10
+     - serious
+     - Start-up gain is lowest at ff_hot, not at ss_cold.
+     - Gain is checked at ff_hot and ss_cold, current and headroom at ss_cold.
+     - Budget at every corner; bench ``osc`` at every corner.
+   * - C1
+     - serious
+     - After vdd18 collapses, both bootstrapped switch gates are left kicked negative and tie vg to
+       the flying plate, so vg cannot return to vin and the next cold start fails.
+     - negpump bleeds its switch gates to vss, so vg is released whenever vdd18 is absent.
+     - Bench ``retry``.
+   * - C2
+     - serious
+     - vg stays negative only while phi and phib toggle. A stopped or slowed clk after done lets rgate
+       lift vg and restarts the ring.
+     - A running clk after done is a pin requirement, with a minimum frequency.
+     - Bench ``off`` at that frequency.

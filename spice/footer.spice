@@ -1,0 +1,13 @@
+* footer: native NMOS between the ring sources and ground
+.subckt footer src vg vss
+* L = 0.5 um sits in the depletion-mode nvt bin: five times the conductance of the ring's bin at vg = 0.8 vin,
+* and still under 10 nA at ff_hot 70 C once vg is below -0.8 V
+* 4 x 100 um, about 10 mV drop at 0.35 mA with vg at 0.8 vin, ss_cold; ngspice bins nvt on total W
+xm1 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+xm2 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+xm3 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+xm4 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+
+* WIRE LOAD
+cwg vg vss 40f
+.ends footer
