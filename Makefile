@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build macro test pytest signoff noise clean
+.PHONY: all build macro test pytest signoff noise flow clean
 
 all: macro
 
@@ -14,6 +14,10 @@ macro: build
 
 noise: build
 	$(SIGNOFF) sim signoff/wickstart.toml noise --corner tt
+
+# SEQUENCER LAYOUT
+flow:
+	bash flow/run.sh
 
 # TESTS AND SIGN-OFF
 test: build pytest seq-check signoff

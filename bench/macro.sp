@@ -39,28 +39,38 @@ itr 0 xdut.xcore.d13 trrandom(2 0.31n 0 0.79u 0)
 benv 0 env i = abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) > v(env) ? (abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) - v(env)) * 1e-3 : -v(env) / 50k
 cenv env 0 1p
 
+* KLU: the sequencer's 467 transistors make this the largest matrix of the project, 1.5 times faster
+.option klu
+
 .control
-tran 50p 30u
+* The kick's 0.31 ns steps would hold the whole run to that step, so it is set to zero once the ring
+* is running, and the run continues with steps of up to 1 ns.
+stop when time > 1.5u
+tran 50p 26u 0 1n
+alter @itr[pwl] = [ 0 0 1 0 ]
+delete all
+resume
+
 * events that may not happen keep a default that misses the row
-let t_en = 30e-6
-let t_done = 30e-6
-let t_down = 30e-6
+let t_en = 26e-6
+let t_done = 26e-6
+let t_down = 26e-6
 meas tran t_en when v(on)=0.5 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_down when v(env)=1m fall=last
-meas tran env_end find v(env) at=30u
+meas tran env_end find v(env) at=26u
 if env_end > 1m
-  let t_down = 30e-6
+  let t_down = 26e-6
 end
 let t_off_us = t_down * 1e6
 let t_done_us = t_done * 1e6
 let t_en_us = t_en * 1e6
 let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)
-meas tran swing_late pp swing from=29u to=30u
+meas tran swing_late pp swing from=25u to=26u
 let swing_off_mv = swing_late * 1000
-meas tran en_end_v find v(en) at=30u
-meas tran vg_end_v find v(xdut.xcore.vg) at=30u
-meas tran iin_end avg i(vsrc) from=29u to=30u
+meas tran en_end_v find v(en) at=26u
+meas tran vg_end_v find v(xdut.xcore.vg) at=26u
+meas tran iin_end avg i(vsrc) from=25u to=26u
 let iin_end_ua = abs(iin_end) * 1e6
 print t_en_us t_done_us t_off_us swing_off_mv en_end_v vg_end_v iin_end_ua
 .endc

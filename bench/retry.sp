@@ -52,48 +52,72 @@ cphi pump_phi 0 10f
 cphib pump_phib 0 10f
 xneg pump_phi pump_phib vdd18 0 vg negpump
 
-* RECOVERY MARGIN
-* positive once vg is back within 80% of vin
+* RESTART KICKS
+* One noise sample of 0.79 uA for 0.31 ns every 5 us after the collapse. A single sample starts the
+* ring later than the continuous kick does, so the restart time is an upper bound, to within 5 us.
+ikick 0 phia pulse(0 0.79u {collapse} 50p 50p 0.31n 5u)
+
+* MONITORS
 brec margin 0 v = v(vg) - 0.8 * v(vin)
+bdiff diff 0 v = v(phia) - v(phib)
 
 .control
 set num_threads=1
 let t_collapse = 2u
 
-* RESTART, WITH THE KICK
-* The ring starts, is stopped by the pump, and must start again by itself after the collapse.
-save v(vg) v(vin) v(phia) v(phib) v(margin)
-tran 0.1n 12u 0 2n
-rusage totcputime
-let diff = v(phia) - v(phib)
-meas tran run_max max diff from=0.5u to=0.75u
-meas tran run_min min diff from=0.5u to=0.75u
-meas tran off_max max diff from=1.7u to=2u
-meas tran off_min min diff from=1.7u to=2u
+* RECOVERY, WITHOUT ANY KICK
+* The ring stays at its operating point for most of this run, so vg's slow return through rgate costs
+* few steps. Numerical noise alone starts it some 200 us after the collapse at ss_cold, a little before
+* vg is back, and the run ends once vg is back.
+alter @itr[pwl] = [ 0 0 1 0 ]
+alter @ikick[pwl] = [ 0 0 1 0 ]
+save v(vg) v(margin) v(diff) v(xneg.gate1) v(xneg.gate2)
+stop when time > 2.1u
+tran 1n 400u 0 20n
+delete all
+stop when v(margin) > 0
+resume
+rusage trantime
 meas tran vg_off find v(vg) at=2u
-meas tran t_restart when diff=15m rise=1 td=2u
-meas tran end_max max diff from=11.8u to=12u
-meas tran end_min min diff from=11.8u to=12u
+meas tran t_recover when v(margin)=0 rise=1 td=2.1u
+meas tran gate1_min min v(xneg.gate1) from=2u
+meas tran gate2_min min v(xneg.gate2) from=2u
+meas tran gate1_10us find v(xneg.gate1) at=12u
+meas tran gate2_10us find v(xneg.gate2) at=12u
+meas tran ring_max max v(diff) from=2u
+let vg_recover_us = (t_recover - t_collapse) * 1e6
+print vg_off vg_recover_us gate1_min gate2_min gate1_10us gate2_10us ring_max
+
+* RESTART, WITH THE KICKS
+* The ring starts, is stopped by the pump, and must start again by itself after the collapse. The
+* start-up noise is set to zero once the ring is off, because its 0.31 ns steps would cost about 7 CPU s
+* per microsecond of the recovery, and the run ends 1 us after the swing passes 30 mV.
+reset
+save v(vg) v(diff)
+stop when time > 1.5u
+tran 0.1n 400u 0 10n
+alter @itr[pwl] = [ 0 0 1 0 ]
+delete all
+stop when v(diff) > 0.015
+resume
+let t_restart = time[length(time) - 1]
+let t_end = t_restart + 1u
+let t_window = t_restart + 0.7u
+delete all
+stop when time > $&t_end
+resume
+rusage trantime
+meas tran run_max max v(diff) from=0.5u to=0.75u
+meas tran run_min min v(diff) from=0.5u to=0.75u
+meas tran off_max max v(diff) from=1.7u to=2u
+meas tran off_min min v(diff) from=1.7u to=2u
+meas tran vg_restart find v(vg) at=$&t_restart
+meas tran end_max max v(diff) from=$&t_window to=$&t_end
+meas tran end_min min v(diff) from=$&t_window to=$&t_end
 let swing_run_mv = (run_max - run_min) * 1e3
 let swing_off_mv = (off_max - off_min) * 1e3
 let restart_us = (t_restart - t_collapse) * 1e6
 let swing_restart_mv = (end_max - end_min) * 1e3
-print swing_run_mv swing_off_mv vg_off restart_us swing_restart_mv
-
-* RECOVERY, WITHOUT THE KICK
-* The ring stays at its operating point here, so vg's slow return through rgate costs few steps. A
-* running ring would take about 7 CPU s per microsecond of the 100 us recovery.
-alter @itr[pwl] = [ 0 0 1 0 ]
-save v(vg) v(vin) v(margin) v(xneg.gate1) v(xneg.gate2) v(xneg.fly)
-tran 1n 400u 0 20n
-rusage totcputime
-meas tran vg_low find v(vg) at=2u
-meas tran t_recover when v(margin)=0 rise=1 td=2u
-let vg_recover_us = (t_recover - t_collapse) * 1e6
-meas tran gate1_min min v(xneg.gate1) from=2u to=400u
-meas tran gate2_min min v(xneg.gate2) from=2u to=400u
-meas tran gate1_late find v(xneg.gate1) at=10u
-meas tran gate2_late find v(xneg.gate2) at=10u
-print vg_low vg_recover_us gate1_min gate2_min gate1_late gate2_late
+print swing_run_mv swing_off_mv restart_us vg_restart swing_restart_mv
 .endc
 .end

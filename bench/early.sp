@@ -1,0 +1,39 @@
+* early: chip supply, clock and reset up before the source
+.include ../spice/wickstart.spice
+
+* CHIP SIDE FIRST
+* vdd18 ramps over 1 us, rst_n is released at 1.2 us, the clock runs throughout
+vdd vconv 0 pwl(0 0 1u {vdd})
+rconv vconv vdd18 1
+cdec vdd18 0 100p
+vck ck01 0 pulse(0 1 0 100p 100p 9.9n 20n)
+bclk clk0 0 v = v(vdd18) * v(ck01)
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 0 1.2u 0 1.21u {vdd})
+rrst rst0 rst_n 1k
+crst rst_n 0 10f
+cen en 0 20f
+
+* SOURCE AT 3 US
+vsrc src_open 0 pwl(0 0 3u 0 3.01u {vsrc})
+rsrc src_open vin 5
+
+xdut vin 0 vaux en vdd18 clk rst_n done wickstart
+
+* START-UP NOISE
+* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.xcore.d13 trrandom(2 0.31n 0 0.79u 0)
+
+.option klu
+
+.control
+tran 50p 4.5u
+meas tran pg18_max_v max v(xdut.pg18) from=0 to=3u
+meas tran done_max_v max v(done) from=0 to=4.5u
+meas tran vg_min_v min v(xdut.xcore.vg) from=3.5u to=4.5u
+let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)
+meas tran swing_pp pp swing from=4.4u to=4.5u
+let swing_mv = swing_pp * 1000
+print pg18_max_v done_max_v vg_min_v swing_mv
+.endc
+.end

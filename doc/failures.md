@@ -45,3 +45,54 @@ reaches -0.97 V there.
 A bleeder from the flying plate to vss, added to release the plate when vdd18 is absent, formed a path
 with the transfer switch's subthreshold current that held vg at 0.07 V from a 0.15 V source, and the
 footer then dropped 50 mV. The plate has no bleeder now; only the switch gates are bled.
+
+## Sequencer output phase mapped to two gate levels
+Yosys flattened the design while reading it and shared an inverter between the two output gates, so
+phib came out as two gate levels, which can glitch. The output gates are now a module of their own,
+kept through mapping and flattened only after it.
+
+## Undriven flop outputs after mapping
+Mapping the flops before the Liberty file was read as cells left their outputs undriven, which the
+netlist check caught. The Liberty file is now read first.
+
+## Slow sequencer transistor run
+A 50 ps step made the sequencer's own 1.3 us check cost 112 s of CPU. A 1 ns step gives the same
+figures within 0.01 ns in 16 s. In the whole-macro bench the ring sets the step, and KLU cut that
+run's CPU time by a third.
+
+## Power-good output led by the wrong branch
+The first detector drove its output from the mirrored branch, whose slow mirror node let the other
+device pull the output up before the mirror had started. The roles were swapped: the low-threshold
+branch is mirrored and the standard device drives the output.
+
+## Power-good glitch on a fast rise
+On a 1 us rise the gate coupling of the long reference stacks lifted the comparator node, and pg
+followed vaux at ff, 70 C. A start-up pulse clamp holds the node low below 0.5 V, with small
+capacitors on the output inverters.
+
+## Trip read late on a fast ramp
+The large mirror lags about 1.4 us, so a 2.25 mV/us ramp read the trip 9 mV late. The bench's slow
+part is now 0.5 mV/us, within 0.3 mV of a ramp ten times slower.
+
+## Model error on long narrow devices at ss
+nfet_01v8 and pfet_01v8 with W at or below 0.55 um and L near 20 um get a negative Pclm at ss, which
+stops BSIM4. Those devices are now at least 0.6 um wide or 10 um long.
+
+## Power-good does not fall at ss_cold
+Once tripped the detector opens both branches and a keeper holds it, so it draws only leakage. Its
+fall is then set by the first inverter's NMOS against the leakage of its low-threshold PMOS, which at
+ss, 0 C is so small that pg follows vaux down to ground (fall_v 0.05 V; 0.27 V at tt, 0.41 V at
+ff_hot). Comparators in the hold state could not help, since their currents at 0.3 V are picoamps.
+Not fixed. It does not affect start-up or hand-over, because the converter holds vaux once vdd18 is
+up, but a brown-out of vaux alone is detected late at ss.
+
+## Level shifter high while vdd18 ramps
+With vaux at 0.5 V and en low, pg18 went high while vdd18 ramped from 0.77 V to 1.69 V, about
+0.5 us or 25 clocks at tt (scratch run of the model's block decks). A reset released during the ramp
+could then start a hand-over. The benches and the pin requirement release rst_n only once vdd18 is
+up, so no row fails. Not fixed yet; a stronger output sink, or gating the output by a vdd18 level
+detector, would remove it.
+
+## Model power-good chattered after a fast fall
+The model's lagging sense node stayed above the trip after vaux fell, so pg toggled every step. A
+rising trip in the model now also needs vaux itself above the trip.
