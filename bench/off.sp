@@ -1,11 +1,5 @@
 off: input current after shut-down, auxiliary rail held by the converter
-.include ../spice/ind100n.spice
-.include ../spice/ring4.spice
-.include ../spice/footer.spice
-.include ../spice/rgate.spice
-.include ../spice/dickson6.spice
-.include ../spice/caux.spice
-.include ../spice/negpump.spice
+.include ../spice/wickstart.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
@@ -16,20 +10,15 @@ off: input current after shut-down, auxiliary rail held by the converter
 vsrc src_open 0 pwl(0 0 10n 0 110n {vsrc})
 rsrc src_open vin 5
 
-* OSCILLATOR, PUMP AND FOOTER AS THE TOP LEVEL CONNECTS THEM
-xl1 vin phia ind100n
-xl2 vin phib ind100n
-xl3 vin phia ind100n
-xl4 vin phib ind100n
-xring phia phib phia phib src 0 ring4
-xfoot src vg 0 footer
-xrg vin vg rgate
-xpump vin vg phia phib vaux 0 dickson6
-xcaux vaux 0 caux
+* ANALOG CORE
+* converter enable input and the synchroniser flop on pg18
+xdut vin 0 vaux en vdd18 pg18 pump_phi pump_phib wickstart_core
+cen en 0 20f
+cpg pg18 0 5f
 
 * START-UP KICK
 * 0.79 uA rms over 0 to 1.6 GHz, the ring's own noise at d1 from the noise bench at tt
-itr 0 phia trrandom(2 0.31n 0 0.79u 0)
+itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
 
 * CONVERTER
 * holds the auxiliary rail and the logic supply from the start, and does not load vin
@@ -48,11 +37,10 @@ xdphib phib_in 0 vdd18 0 0 vdd18 vdd18 pump_phib sky130_fd_sc_hd__nor3b_1
 * sequencer output wires
 cphi pump_phi 0 10f
 cphib pump_phib 0 10f
-xneg pump_phi pump_phib vdd18 0 vg negpump
 
 .control
 set num_threads=1
-save v(vg) v(phia) v(phib) v(pump_phi) i(vsrc)
+save v(xdut.vg) v(xdut.d13) v(xdut.d24) v(pump_phi) i(vsrc)
 
 * The kick is set to zero 0.7 us after the first phase, once the ring has stopped, because its 0.31 ns
 * steps would cost about 7 CPU s per microsecond while the pump rails settle.
@@ -64,7 +52,7 @@ resume
 rusage trantime
 
 * RING BEFORE SHUT-DOWN
-let diff = v(phia) - v(phib)
+let diff = v(xdut.d13) - v(xdut.d24)
 meas tran run_max max diff from=0.35u to=0.55u
 meas tran run_min min diff from=0.35u to=0.55u
 let swing_run_mv = (run_max - run_min) * 1e3
@@ -73,15 +61,15 @@ let swing_run_mv = (run_max - run_min) * 1e3
 * vg below -0.6 V keeps the footer under 0.5 uA at ff, 70 C and 0.3 V across it
 let vg_target = -0.6
 meas tran phi_first when v(pump_phi)=0.9 rise=1
-meas tran vg_low when v(vg)=$&vg_target fall=1
+meas tran vg_low when v(xdut.vg)=$&vg_target fall=1
 let vneg_time_us = (vg_low - phi_first) * 1e6
 
 * LATE WINDOW, 100 PHI PERIODS
 * The dickson6 nodes recharge from the held rail for some 20 us at ss, 70 C, and their displacement
-* current flows back into the source, so the window starts well after that.
+* current flows back into the source, so the window closes the run.
 meas tran isrc_avg avg i(vsrc) from=20u to=24u
-meas tran vg_v avg v(vg) from=20u to=24u
-meas tran vg_early avg v(vg) from=16u to=20u
+meas tran vg_v avg v(xdut.vg) from=20u to=24u
+meas tran vg_early avg v(xdut.vg) from=16u to=20u
 meas tran off_max max diff from=20u to=24u
 meas tran off_min min diff from=20u to=24u
 let iin_ua = abs(isrc_avg) * 1e6

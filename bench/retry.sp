@@ -1,36 +1,25 @@
 retry: footer gate release and ring restart after the logic supply collapses
-.include ../spice/ind100n.spice
-.include ../spice/ring4.spice
-.include ../spice/footer.spice
-.include ../spice/rgate.spice
-.include ../spice/dickson6.spice
-.include ../spice/caux.spice
-.include ../spice/negpump.spice
+.include ../spice/wickstart.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param edge = 100p
 .param tphi = 40n
 .param phi_start = 0.8u
-.param collapse = 2u
+.param collapse = 3u
 
 * SOURCE
 vsrc src_open 0 pwl(0 0 10n 0 110n {vsrc})
 rsrc src_open vin 5
 
-* OSCILLATOR, PUMP AND FOOTER AS THE TOP LEVEL CONNECTS THEM
-xl1 vin phia ind100n
-xl2 vin phib ind100n
-xl3 vin phia ind100n
-xl4 vin phib ind100n
-xring phia phib phia phib src 0 ring4
-xfoot src vg 0 footer
-xrg vin vg rgate
-xpump vin vg phia phib vaux 0 dickson6
-xcaux vaux 0 caux
+* ANALOG CORE
+* converter enable input and the synchroniser flop on pg18
+xdut vin 0 vaux en vdd18 pg18 pump_phi pump_phib wickstart_core
+cen en 0 20f
+cpg pg18 0 5f
 
 * START-UP KICK
 * 0.79 uA rms over 0 to 1.6 GHz, the ring's own noise at d1 from the noise bench at tt
-itr 0 phia trrandom(2 0.31n 0 0.79u 0)
+itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
 
 * FAILING CONVERTER
 * holds the auxiliary rail and raises the logic supply, then lets both go at the collapse
@@ -43,27 +32,26 @@ sconv conv vaux hold 0 converter
 
 * PHASE DRIVERS
 * sequencer timing at a 50 MHz clock; the phases stop at the collapse, as the sequencer is reset
-vphi phi_in 0 pulse(0 {vdd} {phi_start} {edge} {edge} {tphi/4 - edge} {tphi} 30)
-vphib phib_in 0 pulse({vdd} 0 {phi_start + tphi/2} {edge} {edge} {tphi/4 - edge} {tphi} 30)
+vphi phi_in 0 pulse(0 {vdd} {phi_start} {edge} {edge} {tphi/4 - edge} {tphi} 55)
+vphib phib_in 0 pulse({vdd} 0 {phi_start + tphi/2} {edge} {edge} {tphi/4 - edge} {tphi} 55)
 xdphi phi_in vdd18 0 0 vdd18 vdd18 pump_phi sky130_fd_sc_hd__and2_0
 xdphib phib_in 0 vdd18 0 0 vdd18 vdd18 pump_phib sky130_fd_sc_hd__nor3b_1
 * sequencer output wires
 cphi pump_phi 0 10f
 cphib pump_phib 0 10f
-xneg pump_phi pump_phib vdd18 0 vg negpump
 
 * RESTART KICKS
 * One noise sample of 0.79 uA for 0.31 ns every 5 us after the collapse. A single sample starts the
 * ring later than the continuous kick does, so the restart time is an upper bound, to within 5 us.
-ikick 0 phia pulse(0 0.79u {collapse} 50p 50p 0.31n 5u)
+ikick 0 xdut.d13 pulse(0 0.79u {collapse} 50p 50p 0.31n 5u)
 
 * MONITORS
-brec margin 0 v = v(vg) - 0.8 * v(vin)
-bdiff diff 0 v = v(phia) - v(phib)
+brec margin 0 v = v(xdut.vg) - 0.8 * v(vin)
+bdiff diff 0 v = v(xdut.d13) - v(xdut.d24)
 
 .control
 set num_threads=1
-let t_collapse = 2u
+let t_collapse = 3u
 
 * RECOVERY, WITHOUT ANY KICK
 * The ring stays at its operating point for most of this run, so vg's slow return through rgate costs
@@ -71,29 +59,29 @@ let t_collapse = 2u
 * vg is back, and the run ends once vg is back.
 alter @itr[pwl] = [ 0 0 1 0 ]
 alter @ikick[pwl] = [ 0 0 1 0 ]
-save v(vg) v(margin) v(diff) v(xneg.gate1) v(xneg.gate2)
-stop when time > 2.1u
+save v(xdut.vg) v(margin) v(diff) v(xdut.xneg.gate3) v(xdut.xneg.gate4)
+stop when time > 3.1u
 tran 1n 400u 0 20n
 delete all
 stop when v(margin) > 0
 resume
 rusage trantime
-meas tran vg_off find v(vg) at=2u
-meas tran t_recover when v(margin)=0 rise=1 td=2.1u
-meas tran gate1_min min v(xneg.gate1) from=2u
-meas tran gate2_min min v(xneg.gate2) from=2u
-meas tran gate1_10us find v(xneg.gate1) at=12u
-meas tran gate2_10us find v(xneg.gate2) at=12u
-meas tran ring_max max v(diff) from=2u
+meas tran vg_off find v(xdut.vg) at=3u
+meas tran t_recover when v(margin)=0 rise=1 td=3.1u
+meas tran gate3_min min v(xdut.xneg.gate3) from=3u
+meas tran gate4_min min v(xdut.xneg.gate4) from=3u
+meas tran gate3_10us find v(xdut.xneg.gate3) at=13u
+meas tran gate4_10us find v(xdut.xneg.gate4) at=13u
+meas tran ring_max max v(diff) from=3u
 let vg_recover_us = (t_recover - t_collapse) * 1e6
-print vg_off vg_recover_us gate1_min gate2_min gate1_10us gate2_10us ring_max
+print vg_off vg_recover_us gate3_min gate4_min gate3_10us gate4_10us ring_max
 
 * RESTART, WITH THE KICKS
 * The ring starts, is stopped by the pump, and must start again by itself after the collapse. The
 * start-up noise is set to zero once the ring is off, because its 0.31 ns steps would cost about 7 CPU s
 * per microsecond of the recovery, and the run ends 1 us after the swing passes 30 mV.
 reset
-save v(vg) v(diff)
+save v(xdut.vg) v(diff) v(pump_phi)
 stop when time > 1.5u
 tran 0.1n 400u 0 10n
 alter @itr[pwl] = [ 0 0 1 0 ]
@@ -109,15 +97,18 @@ resume
 rusage trantime
 meas tran run_max max v(diff) from=0.5u to=0.75u
 meas tran run_min min v(diff) from=0.5u to=0.75u
-meas tran off_max max v(diff) from=1.7u to=2u
-meas tran off_min min v(diff) from=1.7u to=2u
-meas tran vg_restart find v(vg) at=$&t_restart
+meas tran off_max max v(diff) from=2.7u to=3u
+meas tran off_min min v(diff) from=2.7u to=3u
+meas tran vg_restart find v(xdut.vg) at=$&t_restart
+meas tran phi_first when v(pump_phi)=0.9 rise=1
+meas tran vg_low when v(xdut.vg)=-0.6 fall=1
 meas tran end_max max v(diff) from=$&t_window to=$&t_end
 meas tran end_min min v(diff) from=$&t_window to=$&t_end
 let swing_run_mv = (run_max - run_min) * 1e3
 let swing_off_mv = (off_max - off_min) * 1e3
 let restart_us = (t_restart - t_collapse) * 1e6
+let vneg_time_us = (vg_low - phi_first) * 1e6
 let swing_restart_mv = (end_max - end_min) * 1e3
-print swing_run_mv swing_off_mv restart_us vg_restart swing_restart_mv
+print swing_run_mv swing_off_mv vneg_time_us restart_us vg_restart swing_restart_mv
 .endc
 .end

@@ -28,9 +28,16 @@ drawing from the source.
 | vaux | inout | auxiliary rail on 20 pF; the converter must hold it at 1.0 V once vdd18 is up |
 | en | out | power-good, converter enable, 0 to vaux |
 | vdd18 | supply | converter output, 1.62 to 1.98 V |
-| clk | in | sequencer clock from the chip, 50 MHz; it must keep running after done |
+| clk | in | sequencer clock from the chip, 50 MHz |
 | rst_n | in | sequencer reset, active low |
 | done | out | hand-over finished, 1.8 V domain |
+
+The chip must meet three pin requirements. The converter holds vaux at 1.0 V once vdd18 is up,
+because pgood alone would drain the rail and drop en. clk keeps running at 1 MHz or more for as long
+as done is high, because vg stays below ground only while the negative pump is clocked: rgate pulls
+it back to the source, and at ff_hot the footer passes 0.5 uA some 41 us after the last clock edge
+(scratch runs of the off bench's circuit outside CI; 167 kHz was too slow there and 250 kHz held it). rst_n is
+released only once vdd18 is up, because the level shifter's output can be high while vdd18 ramps.
 
 RESULTS_TABLE
 

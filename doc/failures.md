@@ -96,3 +96,25 @@ detector, would remove it.
 ## Model power-good chattered after a fast fall
 The model's lagging sense node stayed above the trip after vaux fell, so pg toggled every step. A
 rising trip in the model now also needs vaux itself above the trip.
+
+## Thin transfer switch over its oxide limit
+The first negative pump used thin-oxide switches. In the first cycles its transfer switch holds off
+vin plus vdd18 (2.28 V at ff_hot), and the plate's kick at the vdd18 ramp lifted vg 0.2 V above vin,
+which put 2.02 V from gate to drain. Every device on a negative node is now thick oxide.
+
+## Single thick stage stalls at ss_cold
+With thick switches one stage stalled at -0.46 V at ss_cold, because the transfer gate only reaches
+-1.5 V. A second stage now charges from the first stage's output vmid, and its gates rest at vmid.
+
+## lvt transfer switch leaks into vneg
+The lvt switch at L = 0.35 um leaked from the plate into vneg at ff, 70 C with its gate at rest, which
+set a minimum clock near 0.5 MHz. The thick switches removed that leak.
+
+## Slow release of the vdd18 ramp kick
+4 MOhm gate bleeders held the upward kick that the vdd18 ramp leaves on the switch gates for
+microseconds, and the first pull-down took 0.5 us. The bleeders are now 1 MOhm and 2 MOhm.
+
+## Off current read with the wrong sign
+An off-current window at 3 us read the current with which the dickson6 nodes recharge from the held
+rail, and which flows back into the source (+0.43 uA at ff_hot against 0.15 uA settled). The window is
+now at 20 to 24 us, with the start-up noise set to zero once the ring is off.
