@@ -2,7 +2,8 @@
 .include ../spice/wickstart.spice
 
 * CHIP SIDE FIRST
-* vdd18 ramps over 1 us, rst_n is released at 1.2 us, the clock runs throughout
+* vdd18 ramps over 1 us, rst_n is released at 1.2 us, the clock runs throughout; pg18 is judged from
+* the release, because a held reset ignores it
 vdd vconv 0 pwl(0 0 1u {vdd})
 rconv vconv vdd18 1
 cdec vdd18 0 100p
@@ -27,8 +28,10 @@ itr 0 xdut.xcore.d13 trrandom(2 0.31n 0 0.79u 0)
 .option klu
 
 .control
-tran 50p 4.5u
-meas tran pg18_max_v max v(xdut.pg18) from=0 to=3u
+* Every source is at zero at t = 0, so all nodes start at zero; uic skips an operating point search that
+* the poly resistors' voltage terms can throw out of range.
+tran 50p 4.5u uic
+meas tran pg18_max_v max v(xdut.pg18) from=1.2u to=3u
 meas tran done_max_v max v(done) from=0 to=4.5u
 meas tran vg_min_v min v(xdut.xcore.vg) from=3.5u to=4.5u
 let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)

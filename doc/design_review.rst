@@ -47,7 +47,8 @@ C2. Each row names the test or run that covers the case in this repository.
      - With vdd18 and rst_n up before the source, a latch-type level shifter can power up high and
        the sequencer shuts the footer before the ring has started.
      - lshift output low whenever vaux is absent. The debounce stays level-based.
-     - Bench ``pgood`` and the lshift case with vdd18 and rst_n before the source.
+     - Bench ``lshift`` (row pg18_without_source) and bench ``early``, the whole macro with vdd18
+       and rst_n before the source (rows early_pg18 and early_start).
    * - R6
      - serious
      - The 120 mV is shared by the source resistance, the inductor loss and the footer, which leaves
@@ -84,10 +85,11 @@ C2. Each row names the test or run that covers the case in this repository.
      - After vdd18 collapses, both bootstrapped switch gates are left kicked negative and tie vg to
        the flying plate, so vg cannot return to vin and the next cold start fails.
      - negpump bleeds its switch gates to vss, so vg is released whenever vdd18 is absent.
-     - Bench ``retry``.
+     - Bench ``retry`` at ss_cold, row retry_restart: vdd18 collapses after hand-over and the ring
+       must start again.
    * - C2
      - serious
      - vg stays negative only while phi and phib toggle. A stopped or slowed clk after done lets rgate
        lift vg and restarts the ring.
-     - A running clk after done is a pin requirement, with a minimum frequency.
-     - Bench ``off`` at that frequency.
+     - A running clk of at least 1 MHz while done is high is a pin requirement.
+     - Bench ``off`` with phi at 500 kHz, row off_current_slow_clock.

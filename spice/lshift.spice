@@ -29,6 +29,12 @@ xi1n ob o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xi2p out ob vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi2n out ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* POWER-UP HOLD
+* The sink's 100 um of gate is tied to vdd18, so a ramp couples o up through it before the sink
+* conducts; at ff_hot that sent pg18 high while vdd18 ramped. 0.5 pF to ground, ten times that
+* coupling, keeps o below the inverter threshold.
+xco o vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * WIRE LOAD
 * estimate, about 1 fF on the mirror output
 cwo o vss 1f

@@ -87,11 +87,14 @@ Not fixed. It does not affect start-up or hand-over, because the converter holds
 up, but a brown-out of vaux alone is detected late at ss.
 
 ## Level shifter high while vdd18 ramps
-With vaux at 0.5 V and en low, pg18 went high while vdd18 ramped from 0.77 V to 1.69 V, about
-0.5 us or 25 clocks at tt (scratch run of the model's block decks). A reset released during the ramp
-could then start a hand-over. The benches and the pin requirement release rst_n only once vdd18 is
-up, so no row fails. Not fixed yet; a stronger output sink, or gating the output by a vdd18 level
-detector, would remove it.
+With vaux absent, pg18 went high while vdd18 ramped, first seen in a scratch run of the model's block
+decks at tt and then in bench early at ff_hot (1.77 V, 0.1 us before the reset was released). The
+sink's 100 um of gate is tied to vdd18, so the ramp coupled the mirror output up before the sink could
+conduct. A 0.5 pF capacitor from that node to ground now holds it below the inverter threshold. A
+capacitor from the mirror gate to vdd18 and a resistor across the mirror diode were tried first and
+did not help, because the mirror gate was already within 10 mV of vdd18. Below about 0.6 V of vdd18
+the output inverter still follows the supply (0.5 V at most at ff, 70 C), while the sequencer is held
+in reset, so bench early judges pg18 from the reset release.
 
 ## Model power-good chattered after a fast fall
 The model's lagging sense node stayed above the trip after vaux fell, so pg toggled every step. A
