@@ -39,7 +39,41 @@ it back to the source, and at ff_hot the footer passes 0.5 uA some 41 us after t
 (scratch runs of the off bench's circuit outside CI; 167 kHz was too slow there and 250 kHz held it). rst_n is
 released only once vdd18 is up, because the level shifter's output can be high while vdd18 ramps.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic, with junction areas and estimated wire loads; no block is
+drawn yet, so no figure comes from an extracted layout. They were made by `make test` (the README's
+test command, through `.ci/run`) on a clean clone of commit f001f5b, whose whole `.ci/run` took
+25 minutes on 8 cores. "Worst" is the figure nearest its limit over the corners the row runs at.
+Rows that miss are on the pending list with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sustained oscillation from a 120 mV source, differential peak-to-peak swing at the end of the run | at least 30 | 1.5094 | mV | ff_hot vsrc=0.12 | 1.5094 | 455.01 | missed on the schematic |
+| Auxiliary rail reaches 0.8 V after a 150 mV source step | at most 8 | 10 | us | ff_hot vsrc=0.15 | 2.925 | 10 | missed on the schematic |
+| Source power from 150 mV during start-up | at most 0.6 | 0.07335 | mW | tt vsrc=0.15 | 0.07335 | 0.07335 | met on the schematic |
+| Start-up from an 80 mV source | at least 30 | 2.9615 | mV | tt vsrc=0.08 | 2.9615 | 2.9615 | missed on the schematic (stretch) |
+| Measured minimum supply for sustained oscillation less the start-up budget | no limit | 25.7 | mV | tt | 17.319 | 66.498 | measured on the schematic (stretch) |
+| Power-good rising trip point, untrimmed | at least 0.55, at most 0.75 | 0.69305 | V | ss_cold | 0.61182 | 0.69305 | met on the schematic |
+| Power-good rising trip point under mismatch, untrimmed | at least 0.55, at most 0.75 | 0.71005 | V | ss_cold sample 15 | 0.59605 | 0.71005 | met on the schematic |
+| Highest power-good output while a fast auxiliary ramp is below 0.5 V | at most 0.15 | 0.085066 | V | ff_hot | 0.016488 | 0.085066 | met on the schematic |
+| Input current magnitude after shut-down from 300 mV at 70 C, auxiliary rail held at 1.0 V | at most 5 | 0.20186 | uA | ff_hot temp=70 vsrc=0.3 | 0.079063 | 0.20186 | met on the schematic |
+| Source step to oscillator shut-down, whole macro with its sequencer | at most 12 | 6.7982 | us | tt | 6.7982 | 6.7982 | met on the schematic |
+| Ring swing after hand-over, whole macro with its sequencer, from each corner's source | at most 1 | 0.0096561 | mV | ff_hot | 0.0055522 | 0.0096561 | met on the schematic |
+| Model auxiliary rise time against the transistors | at most 20 | 6.446 | % | tt | 6.446 | 6.446 | met on the schematic |
+| Sequencer self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 3.802 | ns | tt | 3.802 | 3.802 | met |
+| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.2107 | ns | tt | 0.2107 | 0.2107 | met |
+| Detailed-routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Start-up gain gms/gmd over the minimum of equation (4) of the reference paper, at the drawn size, from 120 mV less its drops | at least 1.2 | 1.0642 |  | ff_hot vsrc=0.12 | 1.0642 | 2.316 | missed on the schematic |
+| Highest pg18 with vdd18 and rst_n up and the source still absent | at most 0.18 | 0.0043638 | V | tt | 0.0037765 | 0.0043638 | met on the schematic |
+| Ring swing 1.5 us after a source step that follows the chip supply and reset | at least 30 | 418.42 | mV | ss_cold | 418.42 | 1196.4 | met on the schematic |
+| Level-shifter output with vdd18 up and no auxiliary rail, block alone | at most 0.2 | 4.2418e-05 | V | ff_hot | 4.5652e-08 | 4.2418e-05 | met on the schematic |
+| Ring swing after the logic supply collapses with the footer gate pumped below ground | at least 30 | 306.49 | mV | ss_cold | 306.49 | 306.49 | met on the schematic |
+| Footer gate after shut-down | at least -2.5, at most -0.6 | -1.1237 | V | ss_cold temp=70 vsrc=0.3 | -1.9168 | -1.1237 | met on the schematic |
+| Input current after shut-down with clk at its 1 MHz minimum (phi at 500 kHz), from 300 mV at 70 C | at most 5 | 0.13468 | uA | ss_cold temp=70 tphi=2e-06 vsrc=0.3 | 0.09728 | 0.13468 | met on the schematic |
+
 
 ## Use
 
