@@ -68,6 +68,12 @@ let t_en_us = t_en * 1e6
 let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)
 meas tran swing_late pp swing from=25u to=26u
 let swing_off_mv = swing_late * 1000
+* a ring that never ran was shut down by nothing, so the figures are made to miss their rows
+meas tran env_run max v(env) from=0 to=$&t_en
+if env_run < 0.03
+  let swing_off_mv = 1000
+  let t_off_us = 26
+end
 meas tran en_end_v find v(en) at=26u
 meas tran vg_end_v find v(xdut.xcore.vg) at=26u
 meas tran iin_end avg i(vsrc) from=25u to=26u

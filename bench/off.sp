@@ -75,6 +75,10 @@ meas tran vg_early avg v(xdut.vg) from=16u to=20u
 meas tran off_max max diff from=20u to=24u
 meas tran off_min min diff from=20u to=24u
 let iin_ua = abs(isrc_avg) * 1e6
+* a ring that never ran was shut down by nothing, so the figure is made to miss the row
+if (run_max - run_min) < 0.03
+  let iin_ua = 1000
+end
 let vg_drift_mv = (vg_v - vg_early) * 1e3
 let swing_off_mv = (off_max - off_min) * 1e3
 print swing_run_mv vneg_time_us iin_ua vg_v vg_drift_mv swing_off_mv
