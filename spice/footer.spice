@@ -2,11 +2,13 @@
 .subckt footer src vg vss
 * L = 0.5 um sits in the depletion-mode nvt bin: five times the conductance of the ring's bin at vg = 0.8 vin,
 * and still under 10 nA at ff_hot 70 C once vg is below -0.8 V
-* 4 x 100 um, about 10 mV drop at 0.35 mA with vg at 0.8 vin, ss_cold; ngspice bins nvt on total W
+* 6 x 100 um: under 6 mV drop with vg at 0.8 vin at ff_hot, where the wider ring draws most
 xm1 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
 xm2 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
 xm3 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
 xm4 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+xm5 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
+xm6 src vg vss vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=29 as=29 pd=5.8 ps=25.8
 
 * WIRE LOAD
 cwg vg vss 40f
