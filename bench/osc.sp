@@ -15,12 +15,30 @@ cpg pg18 0 5f
 xdut vin 0 vaux en vdd18 pg18 phi phib wickstart_core
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 tran 50p 3u
 let swing = v(xdut.d13) - v(xdut.d24)
+
+* GATE BIAS SETTLING
+* Last 50 ns window whose mean gate level lies more than 10% off its final level. A window spans
+* about 30 cycles, so the ring's own ripple does not count.
+let gate_cm = (v(xdut.xring.g1) + v(xdut.xring.g2) + v(xdut.xring.g3) + v(xdut.xring.g4)) / 4
+meas tran cm_final avg gate_cm from=2.5u to=3u
+let settle = 0
+let window_start = 10n
+while window_start < 2.5u
+  let window_stop = window_start + 50n
+  meas tran cm_window avg gate_cm from=$&window_start to=$&window_stop
+  if abs(cm_window - cm_final) > 0.1 * abs(cm_final)
+    let settle = window_stop
+  end
+  let window_start = window_stop
+end
+let bias_settle_us = settle * 1e6
+let gate_bias_mv = cm_final * 1000
 
 * SWING AND FREQUENCY
 meas tran swing_pp pp swing from=2.9u to=3u
@@ -45,5 +63,6 @@ let inductor_drop_mv = (vin_avg - drain_avg) * 1000
 let footer_drop_mv = src_avg * 1000
 let headroom_mv = (drain_avg - src_avg) * 1000
 print swing_mv freq_mhz source_drop_mv inductor_drop_mv footer_drop_mv headroom_mv
+print bias_settle_us gate_bias_mv
 .endc
 .end

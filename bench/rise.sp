@@ -19,30 +19,66 @@ rhold vaux hold 1e12
 vhold hold 0 0.8
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 * RISE
+* The run stops once vaux is past 0.8 V and en has risen; nothing later is read from it.
+save v(vaux) v(en) v(src_open) i(vsrc) v(xdut.xring.g1) v(xdut.xring.g2) v(xdut.xring.g3) v(xdut.xring.g4)
+stop when v(vaux) > 0.81
 tran 50p 10u
+delete all
+let t_end = time[length(time) - 1]
 let t_cross = 0
 meas tran t_cross when v(vaux)=0.8 cross=1
-meas tran vaux_end find v(vaux) at=10u
 if t_cross > 0
   let t_aux_us = t_cross * 1e6
   meas tran i_rise avg i(vsrc) from=0 to=t_cross
 else
   * not reached: report the run length, which misses the limit
-  let t_aux_us = 10
-  meas tran i_rise avg i(vsrc) from=0 to=10u
+  let t_aux_us = t_end * 1e6
+  meas tran i_rise avg i(vsrc) from=0 to=t_end
 end
-meas tran v_open find v(src_open) at=10u
+meas tran v_open find v(src_open) at=t_end
 let p_src_mw = -i_rise * v_open * 1000
-let vaux_end_v = vaux_end
+let vaux_end_v = v(vaux)[length(time) - 1]
 print t_aux_us p_src_mw vaux_end_v
+
+* ENABLE ON THE REAL RAMP
+* en counts once it passes half of vaux with vaux above 0.3 V; a missing rise reads as the last vaux
+let en_gap = v(en) - 0.5 * v(vaux) - (v(vaux) lt 0.3)
+let t_en = 0
+meas tran t_en when en_gap=0 rise=1
+if t_en > 0
+  meas tran en_at find v(vaux) at=t_en
+  let en_rise_v = en_at
+else
+  let en_rise_v = vaux_end_v
+end
+print en_rise_v
+
+* GATE BIAS SETTLING
+* as in bench osc, with the final level taken over the last 0.5 us of the run
+let gate_cm = (v(xdut.xring.g1) + v(xdut.xring.g2) + v(xdut.xring.g3) + v(xdut.xring.g4)) / 4
+let final_start = t_end - 0.5u
+meas tran cm_final avg gate_cm from=$&final_start to=$&t_end
+let settle = 0
+let window_start = 10n
+while window_start < final_start
+  let window_stop = window_start + 50n
+  meas tran cm_window avg gate_cm from=$&window_start to=$&window_stop
+  if abs(cm_window - cm_final) > 0.1 * abs(cm_final)
+    let settle = window_stop
+  end
+  let window_start = window_stop
+end
+let bias_settle_us = settle * 1e6
+print bias_settle_us
 
 * LOAD LINE AT 0.8 V
 alter rhold = 10
+save i(vhold)
 tran 50p 2u
 meas tran i_hold avg i(vhold) from=1.5u to=2u
 let pump_ua_at_800mv = i_hold * 1e6
