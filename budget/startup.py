@@ -15,7 +15,8 @@ INDUCTANCE = 100e-9  # ind100n
 SERIES_RESISTANCE = 39.3  # ind100n, Q = 8 at 500 MHz
 
 COLUMNS = {"vdd": "V", "id": "A", "gms": "S", "gmd": "S", "gm": "S"}
-METADATA = {"temp_c": float, "points": int, "corner": str, "device": str, "w_um": float, "l_um": float, "nf": int}
+METADATA = {"temp_c": float, "points": int, "corner": str, "device": str, "w_um": float, "l_um": float, "nf": int,
+            "bias": str, "coupling": float}
 REQUIRED_METADATA = ("temp_c", "points")
 MIN_POINTS = 10
 
@@ -93,8 +94,14 @@ class Sweep:
     metadata: dict
 
     @property
+    def coupling(self):
+        """Share of the previous drain's swing that reaches the gate; 1 where gate and drain are joined."""
+        return self.metadata.get("coupling", 1.0)
+
+    @property
     def slope(self):
-        return (self.gms - self.gmd) / self.gm
+        # A gate coupled through a capacitor sees only part of the swing, which scales gm.
+        return (self.gms - self.gmd) / (self.coupling * self.gm)
 
     @property
     def gain(self):
@@ -181,6 +188,8 @@ def read_sweep(path):
 
     if names is None:
         raise SweepError(path, last + 1, "the file ends before its column header")
+    if "coupling" in metadata and not 0 < metadata["coupling"] <= 1:
+        raise SweepError(path, None, f"coupling = {metadata['coupling']:g}, and must lie in (0, 1]")
     declared = metadata["points"]
     if declared < MIN_POINTS:
         raise SweepError(path, None, f"points = {declared}, and a sweep needs at least {MIN_POINTS}")
@@ -191,8 +200,8 @@ def read_sweep(path):
     return Sweep(path=path, temp_c=metadata["temp_c"], lines=lines, metadata=metadata, **columns)
 
 
-def write_sweep(path, temp_c, vdd, id, gms, gmd, gm, **metadata):
-    lines = ["# nfet_03v3_nvt, V_S = V_B = 0, V_G = V_D = vdd, per device", f"temp_c = {temp_c:g}", f"points = {len(vdd)}"]
+def write_sweep(path, temp_c, vdd, id, gms, gmd, gm, gate="V_G = V_D = vdd", **metadata):
+    lines = [f"# nfet_03v3_nvt, V_S = V_B = 0, V_D = vdd, {gate}, per stage", f"temp_c = {temp_c:g}", f"points = {len(vdd)}"]
     lines += [f"{key} = {value}" for key, value in metadata.items()]
     lines.append(" ".join(f"{name}[{unit}]" for name, unit in COLUMNS.items()))
     for row in zip(vdd, id, gms, gmd, gm):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,9 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import startup  # noqa: E402
-from circuit import BenchError, Setting, deck, printed, ring, run, simulate  # noqa: E402
+from circuit import BenchError, Setting, deck, printed, run, simulate  # noqa: E402
 from sweep import budget_figures  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 TRIALS = 4
 FIRST_STEP = 0.008
 RESOLUTION = 0.001
@@ -42,11 +44,22 @@ class Trial:
         return self.growth >= GROWTH or (self.growth >= SETTLED and self.swing >= SWING)
 
 
+def core_subcircuit():
+    """The analog core as the top level connects it, with rgate on the footer gate; its leaves come from the netlist."""
+    path = ROOT / "spice" / "wickstart.spice"
+    found = re.search(r"(?ims)^\.subckt\s+wickstart_core\b.*?^\.ends\b[^\n]*", path.read_text())
+    if not found:
+        raise BenchError(f"{path} has no subcircuit wickstart_core")
+    return found.group(0)
+
+
 def trial_deck(setting, source, noise, step):
-    lines, drains, _ = ring(setting, f"vsource s 0 pwl(0 0 10n {source:.6g})")
-    # trrandom repeats with the header's seed, which trnoise cannot.
-    lines.append(f"inoise 0 {drains[0]} dc 0 trrandom(2 {step:g} 0 {noise:g} 0)")
-    a, b = drains[0], drains[1]
+    lines = [f"vsource s 0 pwl(0 0 10n {source:.6g})", "rsource s vin 5",
+             "vdd vdd18 0 0", "vphi phi 0 0", "vphib phib 0 0", "cen en 0 20f", "cpg pg18 0 5f",
+             core_subcircuit(), "xcore vin 0 vaux en vdd18 pg18 phi phib wickstart_core",
+             # trrandom repeats with the header's seed, which trnoise cannot.
+             f"inoise 0 xcore.d13 dc 0 trrandom(2 {step:g} 0 {noise:g} 0)"]
+    a, b = "xcore.d13", "xcore.d24"
     control = [f"save v({a}) v({b})", f"tran {step:g} {STOP:g}", f"let swing = v({a}) - v({b})",
                f"meas tran early_rms rms swing from={EARLY[0]:g} to={EARLY[1]:g}",
                f"meas tran late_rms rms swing from={LATE[0]:g} to={LATE[1]:g}",
@@ -95,8 +108,8 @@ def main(argv=None):
     setting = Setting.from_environment()
     setting.note_missing()
     figures = dict(budget_figures(setting))
-    # Seed from the budget with the pump loss where there is a pump, which is the nearer estimate.
-    seed = round(figures.get("pump_budget_source_mv", figures["budget_source_mv"])) / 1e3
+    # Seed from the budget at the drawn bias with every load, which is the nearer estimate.
+    seed = round(figures["drawn_budget_source_mv"]) / 1e3
     trials = search(setting, seed, noise, step)
 
     for number, item in enumerate(trials, 1):
@@ -111,13 +124,12 @@ def main(argv=None):
     low, high = max(failing), min(passing)
     measured = (low + high) / 2
 
+    budget = figures["drawn_budget_source_mv"]
+    paper = figures["budget_source_mv"]
     startup.show([("measured_mv", measured * 1e3), ("bracket_mv", (high - low) * 1e3),
-                  ("budget_mv", figures["budget_source_mv"]), ("device_budget_mv", figures["budget_mv"]),
-                  ("gap_mv", measured * 1e3 - figures["budget_source_mv"]), ("trials", len(trials)),
-                  ("noise_ua", arguments.noise_ua)])
-    if "pump_budget_source_mv" in figures:
-        startup.show([("pump_budget_mv", figures["pump_budget_source_mv"]),
-                      ("pump_gap_mv", measured * 1e3 - figures["pump_budget_source_mv"])])
+                  ("budget_mv", budget), ("gap_mv", measured * 1e3 - budget),
+                  ("paper_budget_mv", paper), ("paper_gap_mv", measured * 1e3 - paper),
+                  ("trials", len(trials)), ("noise_ua", arguments.noise_ua)])
     for number, item in enumerate(trials, 1):
         startup.show([(f"trial{number}_mv", item.source * 1e3), (f"trial{number}_growth", item.growth),
                       (f"trial{number}_sustained", int(item.sustained))])

@@ -282,3 +282,53 @@ def test_search_without_a_bracket_leaves_one_side(monkeypatch):
     assert len(trials) == vddmin.TRIALS
     assert not any(item.sustained for item in trials)
     assert [round(item.source * 1e3) for item in trials] == [60, 68, 84, 116]
+
+
+# DRAWN GATE BIAS
+
+def test_coupling_scales_the_slope_factor(tmp_path):
+    joined = startup.read_sweep(weak_inversion(tmp_path / "joined.txt", n=1.3))
+    path = tmp_path / "coupled.txt"
+    text = (tmp_path / "joined.txt").read_text().replace("points = ", "coupling = 0.8\npoints = ")
+    path.write_text(text)
+    coupled = startup.read_sweep(path)
+    assert coupled.coupling == 0.8
+    assert coupled.slope == pytest.approx(joined.slope / 0.8, rel=1e-9)
+    gp = 0.3e-3
+    assert startup.budget(coupled, gp).gain_min > startup.budget(joined, gp).gain_min
+    found = startup.operating(coupled, 0.05, gp)
+    gmd = float(np.interp(0.05, coupled.vdd, coupled.gmd))
+    assert found.gain_min == pytest.approx(1 + 1.3 / 0.8 * (1 + gp / gmd), rel=1e-3)
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "-0.2"])
+def test_coupling_outside_its_range_fails(tmp_path, value):
+    weak_inversion(tmp_path / "weak.txt", n=1)
+    path = tmp_path / "bad.txt"
+    path.write_text((tmp_path / "weak.txt").read_text().replace("points = ", f"coupling = {value}\npoints = "))
+    with pytest.raises(startup.SweepError, match="coupling"):
+        startup.read_sweep(path)
+
+
+class _Netlist:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_stage_reader_takes_every_device_of_the_first_stage():
+    stage = sweep.stage_devices(_Netlist(CASES / "ring4_two_devices.spice"))
+    assert stage.gates == ["g1", "g2", "g3", "g4"]
+    assert [line.split()[:4] for line in stage.devices] == [["{d}", "{g}", "{s}", "0"]] * 2
+    assert [line.split()[5] for line in stage.devices] == ["w=70", "w=30"]
+    assert [line.split()[3:5] for line in stage.resistors] == [["sky130_fd_pr__res_xhigh_po", "w=0.35"]] * 2
+    assert [line.split()[-1] for line in stage.resistors] == ["l=2", "l=4"]
+
+
+def test_stage_with_two_gates_fails():
+    with pytest.raises(BenchError, match="single-gate stage on d2"):
+        sweep.stage_devices(_Netlist(CASES / "ring4_split_gate.spice"))
+
+
+def test_netlist_without_a_ring_fails():
+    with pytest.raises(BenchError, match="no subcircuit ring4"):
+        sweep.stage_devices(_Netlist(CASES / "budget_short.txt"))
