@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, with only the specification, the plan and the
 kit's model cards. They worked concrete cases through it and reported the faults below, each with
 its failing case. The plan was fixed before the circuits were written. A second reading added C1 and
-C2. Each row names the test or run that covers the case in this repository.
+C2. The first cut missed start-up at ff_hot, and a second review of the changed plan, with a coupled-gate
+ring, added R11 to R17. Each row names the test or run that covers the case in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +81,55 @@ C2. Each row names the test or run that covers the case in this repository.
      - Start-up gain is lowest at ff_hot, not at ss_cold.
      - Gain is checked at ff_hot and ss_cold, current and headroom at ss_cold.
      - Budget at every corner; bench ``osc`` at every corner.
+   * - R11
+     - fatal
+     - With the gate on the previous drain (V_G = V_D) the native sits at the edge of triode at
+       ff_hot, and the pump diodes' zero-bias conductance adds to the drain load. The core's
+       admittance at resonance was positive there from 120 mV, so the ring could not start.
+     - Each gate is coupled from the previous drain through a MIM capacitor and biased below the
+       drain level. The budget is judged at the drawn bias with the coupling ratio and every load.
+     - Bench ``startup`` at every corner (row startup_conductance) and 20 mismatch samples at
+       ff_hot (row startup_conductance_mismatch); rows oscillation and aux_rise at ff_hot; row
+       startup_gain.
+   * - R12
+     - serious
+     - A gate bias at a fixed fraction of the drain level does not follow the threshold, so the
+       ring is weak at ss_cold and strong at ff_hot.
+     - vb comes from diode-connected natives at the ring's L, fed from the drains, so the gate
+       overdrive follows the threshold. Two stacked diodes keep ff_hot out of triode.
+     - Bench ``startup`` prints ``bias_mv`` at every corner; rows aux_rise at ss_cold and ff_hot.
+   * - R13
+     - serious
+     - The coupling capacitors lift the gates after a source step, and a slow bias holds the ring
+       off for about a microsecond and runs it hot while the rail rises.
+     - Gate and feed resistors of 15 kOhm to a low-impedance vb, about 70 ns against the
+       coupling capacitance. Benches read their figures after the bias has settled.
+     - Benches ``osc`` and ``rise`` print ``bias_settle_us``; row bias_settling at every corner.
+   * - R14
+     - serious
+     - Nothing limits vaux when the converter does not hold it, so the thin-oxide detector and
+       level shifter can see more than 1.98 V from 300 mV.
+     - A shunt clamp on vaux, block ``aclamp``, that draws nanoamperes at 1.0 V.
+     - Bench ``rail`` (row rail_limit) and bench ``clamp`` (row clamp_hold) at every corner.
+   * - R15
+     - serious
+     - The macro and early runs used far more CPU than the bench table allowed, so a loaded machine
+       hit the run limits.
+     - Step limits once the ring is off, saved nodes cut to the figures, the sequencer clock slowed
+       where no figure depends on it. The long benches print their CPU time.
+     - Wall time of the sign-off run, recorded in the README; ``tran_cpu_s`` of the long benches.
+   * - R16
+     - serious
+     - Once tripped the detector held through a keeper, and its release was set by leakage, so at
+       ss_cold pg followed vaux to ground.
+     - PGOOD_R16
+     - Bench ``pgood`` at every corner (rows pg_fall and pg_hysteresis).
+   * - R17
+     - serious
+     - On the real start-up ramp en rose about 1 us after vaux passed 0.8 V, because the
+       detector's mirror lagged. The slow trip ramps did not show it.
+     - PGOOD_R17
+     - Bench ``rise`` at every corner (row en_rise).
    * - C1
      - serious
      - After vdd18 collapses, both bootstrapped switch gates are left kicked negative and tie vg to

@@ -10,7 +10,7 @@ drawing from the source.
 
 ```
  source --5 ohm-- vin --+-- 4 x ind100n --> d13, d24 [ring4] src --[footer]-- vss
-                        |                                            | gate vg
+                        |      gates: C from drain k-1, R to vb        | gate vg
                         +--[rgate]-----------------------------------+-- vg
                         +--[dickson6] (first device gated by vg) --> vaux --[caux 20 pF]
                                                                       +--[pgood]--> en (converter)
@@ -38,6 +38,33 @@ as done is high, because vg stays below ground only while the negative pump is c
 it back to the source, and at ff_hot the footer passes 0.5 uA some 41 us after the last clock edge
 (scratch runs of the off bench's circuit outside CI; 167 kHz was too slow there and 250 kHz held it). rst_n is
 released only once vdd18 is up, because the level shifter's output can be high while vdd18 ramps.
+
+## Design
+
+We run the ring's natives at L = 0.65 um, in the upper nvt model bin, where the threshold is near
++0.09, +0.04 and -0.03 V at ss_cold, tt and ff_hot. Tying each gate to the previous drain, as the
+reference paper does, puts the device at the edge of triode at ff_hot, and the ring then has no gain
+left for the pump's load. Each gate of ring4 is therefore coupled from the previous drain through a
+4.7 pF MIM capacitor, about nine times its own gate capacitance, and biased through 15 kOhm of
+res_xhigh_po to an inner node vb. Two stacked diode-connected natives at the ring's L set vb above src
+and are fed from the four drains through 15 kOhm each. They follow the threshold, so the gate
+overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, tt and ff_hot from
+120 mV, bench startup). The bias settles within 0.26 us of a source step (bench osc).
+
+| Block | Sizes | Reason |
+|---|---|---|
+| ring4 | two 70 um by 0.65 um natives a stage, 4.7 pF coupling, 15 kOhm gate and feed resistors, two 100 um replica diodes | gain at ff_hot with the pump attached, bias settling within 0.5 us |
+| dickson6 | 48 um end devices and 12 um inner diodes at L = 0.9 um, 0.4 pF a stage in two halves | zero-bias load at ff_hot against rise time at ss_cold |
+| footer | six 100 um by 0.5 um natives | under 10 mV drop at ff_hot with vg at 0.8 vin |
+| rgate | 10 MOhm of res_xhigh_po, 6 pF to vin | off current and retry time, vg at 0.8 vin after a step |
+
+Start-up is mapped with the small-signal admittance between d13 and d24 at the core's operating point
+(bench startup). Where its imaginary part crosses zero, a negative real part means that the ring grows.
+From 120 mV it is -0.61, -0.86 and -0.61 mS at ff_hot, tt and ss_cold, and 20 mismatch samples at
+ff_hot lie between -0.625 and -0.599 mS (signoff sim of bench startup on the design's schematic).
+The budget script (equations (4) and (6) of the reference paper) keeps the paper's V_G = V_D case as
+its reference and adds the drawn bias, where the coupling ratio (0.92 at ff_hot) scales gm and the
+inductor, pump and bias resistors load each drain.
 
 ## Results
 
