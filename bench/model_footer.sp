@@ -26,8 +26,8 @@ vgate gate_drive 0 pwl(0 0 10n {0.8 * vsrc} 0.2u {0.8 * vsrc} 1.2u {0.8 * vsrc -
 rgate gate_drive vg 1k
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 save v(d13) v(d24) v(vg)

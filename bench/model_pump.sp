@@ -31,8 +31,8 @@ vhold hold 0 pwl(0 0.2 0.5u 0.2 0.52u 0.5 1.1u 0.5 1.12u 0.8 1.8u 0.8)
 rhold hold vaux 10
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 save v(d13) v(d24) i(vhold) v(hold)

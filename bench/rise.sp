@@ -40,23 +40,22 @@ else
   let t_aux_us = t_end * 1e6
   meas tran i_rise avg i(vsrc) from=0 to=t_end
 end
-meas tran v_open find v(src_open) at=t_end
+let v_open = v(src_open)[length(time) - 1]
 let p_src_mw = -i_rise * v_open * 1000
 let vaux_end_v = v(vaux)[length(time) - 1]
 print t_aux_us p_src_mw vaux_end_v
 
 * ENABLE ON THE REAL RAMP
-* en counts once it passes half of vaux with vaux above 0.3 V; a missing rise reads as the last vaux
+* en counts once it passes half of vaux with vaux above 0.3 V. A detector that never fires prints
+* no level, so its row has no value and fails.
 let en_gap = v(en) - 0.5 * v(vaux) - (v(vaux) lt 0.3)
 let t_en = 0
 meas tran t_en when en_gap=0 rise=1
 if t_en > 0
   meas tran en_at find v(vaux) at=t_en
   let en_rise_v = en_at
-else
-  let en_rise_v = vaux_end_v
+  print en_rise_v
 end
-print en_rise_v
 
 * GATE BIAS SETTLING
 * as in bench osc, with the final level taken over the last 0.5 us of the run

@@ -66,6 +66,12 @@ The budget script (equations (4) and (6) of the reference paper) keeps the paper
 its reference and adds the drawn bias, where the coupling ratio (0.92 at ff_hot) scales gm and the
 inductor, pump and bias resistors load each drain.
 
+Transient analysis in ngspice is noiseless, so every start-up bench injects a seeded trrandom current
+at d13 of 0.80 uA rms with 0.4 ns steps, the ring's own equivalent noise current over 0 to 1.26 GHz
+(twice f0) from bench noise at tt. The kit's poly body is a voltage-dependent resistor, which .noise
+treats as silent. Bench noise therefore adds a thermal-noise stand-in for each of the eight ring
+resistors, which raises the figure from 0.79 to 0.80 uA (bench noise at tt, with and without them).
+
 ## Results
 
 Every figure below is from the schematic, with junction areas and estimated wire loads; no block is

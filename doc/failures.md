@@ -24,8 +24,16 @@ with the ring at W = 60 um, L = 0.65 um and the bench osc at ff_hot, 120 mV, and
 | 2 | 194 | above 10 (0.78 V at 10 us) | not run |
 
 A ring at L = 0.9 um (W = 60 and 80 um) with W = 4 um diodes was worse at ff_hot (2.4 and 3.1 mV).
-The first cut keeps W = 20 um, which meets the rise at tt and ss_cold with margin, and the
-oscillation row stays pending at ff_hot with its measured swing.
+The first cut kept W = 20 um, which met the rise at tt and ss_cold, and left the oscillation row
+pending at ff_hot.
+
+The fix is in the ring, not the pump. With V_G = V_D the native sits at the edge of triode at
+ff_hot, so its gms/gmd barely covers the inductor alone. Each gate is now coupled from the previous
+drain through 4.7 pF and biased from a native replica 23 mV above src at ff_hot, which takes the
+device out of triode. The inner pump diodes went down to 12 um to cut their zero-bias load, and
+the end devices up to 48 um, which carry the rail current with no pump swing behind them. The
+start-up conductance at ff_hot from 120 mV is now -0.61 mS, and the rise from 150 mV takes 3.5 us
+at ff_hot and 6.4 us at ss_cold (benches startup and rise).
 
 ## Footer drop with the ring's model bin
 With L = 0.65 um and 400 um of width the footer dropped 30 mV at the start-up operating point, a
