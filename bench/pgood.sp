@@ -1,4 +1,4 @@
-Power-good detector: rising trip, fall, start-up glitch and quiescent current
+Power-good detector: rising trip, fall, hysteresis, start-up glitch, lag and quiescent current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/pgood.spice
@@ -6,9 +6,11 @@ Power-good detector: rising trip, fall, start-up glitch and quiescent current
 .param vdd=1.8
 
 * SUPPLIES
-* vaux through the pump's order of source resistance, vdd18 up within the first microsecond
+* vaux through the pump's order of source resistance onto the 20 pF reservoir, vdd18 up
+* within the first microsecond
 vs src 0 pwl(0 0 20u 0.55 420u 0.75 440u 0.85 450u 0.85 451u 0.8 490u 0.8)
 rs src vaux 1k
+caux vaux 0 20p
 vd dsrc 0 pwl(0 0 1u {vdd})
 rd dsrc vdd18 10
 
@@ -27,8 +29,8 @@ xff 0 pg18 vdd18 0 0 vdd18 vdd18 q sky130_fd_sc_hd__dfrtp_1
 * taken partway up a ramp could settle in either state.
 
 * TRIP AND QUIESCENT CURRENT
-* The 0.5 mV/us part from 0.55 to 0.75 V reads within 1 mV of a ten times slower ramp. The
-* large mirror lags by about 1.4 us, which costs 9 mV at 2.25 mV/us.
+* The 0.5 mV/us part from 0.55 to 0.75 V is slow against the mirror. The current is read
+* with pg high and vaux held at 0.8 V, after the reservoir has settled.
 tran 500n 490u uic
 let rise_gap = v(pg) - 0.5*v(vaux) - 10*(time lt 13e-6) + 10*(time gt 439e-6)
 meas tran trip_at find v(vaux) when rise_gap=0 rise=1 from=10u
@@ -39,16 +41,18 @@ let iq_ua = -1e6*vaux_current
 print trip_v
 print iq_ua
 
-* FALL
-* A fast rise to 1 V sets the hold before the long steps start: a 10 us step can rest on the
-* latch's unstable balance point. The 0.05 mV/us ramp down is slow enough for the nanoampere hold.
-alter vs pwl = [ 0 0 10u 0.4 15u 1.0 40u 1.0 41u 0.8 60u 0.8 16060u 0.05 ]
-tran 10u 16060u uic
-let fall_gap = v(pg) - 0.5*v(vaux) + 10*(time lt 61e-6) - 10*(time gt 16050e-6)
-meas tran fall_at find v(vaux) when fall_gap=0 fall=1 from=55u
-* pg still high at the ramp end reads as 0.05 V
+* FALL AND HYSTERESIS
+* A fast rise to 1 V sets the hold, then vaux falls from 0.8 to 0.25 V at 0.5 mV/us, slow
+* against the hold branches, which run at a few nanoamperes near the fall level.
+alter vs pwl = [ 0 0 10u 0.4 15u 1.0 40u 1.0 50u 0.8 1150u 0.25 ]
+tran 1u 1150u uic
+let fall_gap = v(pg) - 0.5*v(vaux) + 10*(time lt 51e-6) - 10*(time gt 1140e-6)
+meas tran fall_at find v(vaux) when fall_gap=0 fall=1 from=45u
+* pg still high at the ramp end reads as 0.25 V
 let fall_v = fall_at
+let hysteresis_mv = 1000*(tran1.trip_v - fall_v)
 print fall_v
+print hysteresis_mv
 
 * START-UP GLITCH
 * 0 to 1 V in 1 us from an unpowered macro
@@ -58,5 +62,31 @@ meas tran half_at when v(vaux)=0.5 rise=1
 meas tran glitch_max max v(pg) from=0 to=$&half_at
 let glitch_v = glitch_max
 print glitch_v
+
+* LAG ON A FAST RAIL
+* A 1 V step through 75 kohm and 150 kohm into the reservoir, time constants of 1.5 and 3 us,
+* brackets the rail's charge-up from the pump. The level is read where pg passes vaux/2, with
+* the window opening at 0.35 V. pg high at the window reads as 0.35 V, and no rise as 1 V.
+alter vs pwl = [ 0 0 10n 1.0 14u 1.0 ]
+alter rs = 75k
+tran 5n 8u uic
+meas tran open_at when v(vaux)=0.35 rise=1
+let lag_gap = v(pg) - 0.5*v(vaux) - 10*(time lt open_at) - 10*(time gt 7.9e-6)
+meas tran dyn_fast_at find v(vaux) when lag_gap=0 rise=1
+let dyn_trip_fast_v = dyn_fast_at
+print dyn_trip_fast_v
+
+alter rs = 150k
+tran 10n 14u uic
+meas tran open_at when v(vaux)=0.35 rise=1
+let lag_gap = v(pg) - 0.5*v(vaux) - 10*(time lt open_at) - 10*(time gt 13.9e-6)
+meas tran dyn_slow_at find v(vaux) when lag_gap=0 rise=1
+let dyn_trip_slow_v = dyn_slow_at
+print dyn_trip_slow_v
+let dyn_trip_v = dyn_trip_slow_v
+if tran4.dyn_trip_fast_v > dyn_trip_slow_v
+  let dyn_trip_v = tran4.dyn_trip_fast_v
+end
+print dyn_trip_v
 .endc
 .end
