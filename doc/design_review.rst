@@ -122,13 +122,18 @@ ring, added R11 to R17. Each row names the test or run that covers the case in t
      - serious
      - Once tripped the detector held through a keeper, and its release was set by leakage, so at
        ss_cold pg followed vaux to ground.
-     - PGOOD_R16
-     - Bench ``pgood`` at every corner (rows pg_fall and pg_hysteresis).
+     - The keeper is replaced by extensions on both comparator branches that switch in while pg is
+       high, so the same current comparison releases pg at a defined level (0.50 to 0.53 V, 83 to
+       140 mV below the rising trip, bench pgood).
+     - Bench ``pgood`` at every corner (rows pg_fall and pg_hysteresis) and under mismatch (row
+       pg_hysteresis_mismatch).
    * - R17
      - serious
      - On the real start-up ramp en rose about 1 us after vaux passed 0.8 V, because the
        detector's mirror lagged. The slow trip ramps did not show it.
-     - PGOOD_R17
+     - The mirror is cut from two 256 um2 devices to two 16 um2 devices and the reference is
+       shortened, which lowers the level where pg rises on a 1.5 us RC ramp from 0.88 to 0.90 V to
+       0.69 to 0.78 V (``dyn_trip_v`` of bench pgood).
      - Bench ``rise`` at every corner (row en_rise).
    * - C1
      - serious
