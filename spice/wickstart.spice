@@ -24,6 +24,7 @@ xrg vin vg rgate
 
 xpump vin vg d13 d24 vaux vss dickson6
 xcaux vaux vss caux
+xclamp vaux vss aclamp
 xpg vaux vss en pgood
 xls en vaux vdd18 vss pg18 lshift
 

@@ -1,0 +1,34 @@
+* rail: highest auxiliary rail from the source alone, converter absent
+.include ../spice/wickstart.spice
+
+* SOURCE
+vsrc src_open 0 pwl(0 0 10n {vsrc})
+rsrc src_open vin 5
+
+* CHIP SIDE, NOT POWERED
+vdd vdd18 0 0
+vphi phi 0 0
+vphib phib 0 0
+cen en 0 20f
+cpg pg18 0 5f
+xdut vin 0 vaux en vdd18 pg18 phi phib wickstart_core
+
+* START-UP NOISE
+* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+
+.control
+save v(vaux)
+tran 50p 7u
+
+meas tran vaux_max_v max v(vaux)
+meas tran vaux_end_v find v(vaux) at=7u
+meas tran vaux_before find v(vaux) at=6u
+let vaux_drift_mv = (vaux_end_v - vaux_before) * 1e3
+print vaux_drift_mv
+
+* CPU TIME
+* ngspice replaces $$ with its own process id
+echo cpu_s = `ps -o times= -p $$`
+.endc
+.end
