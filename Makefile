@@ -35,3 +35,4 @@ clean:
 	rm -rf build
 
 include mk/seq.mk
+include mk/crossings.mk

@@ -23,8 +23,8 @@ tran 50p 7u
 
 meas tran vaux_max_v max v(vaux)
 meas tran vaux_end_v find v(vaux) at=7u
-meas tran vaux_before find v(vaux) at=6u
-let vaux_drift_mv = (vaux_end_v - vaux_before) * 1e3
+meas tran vaux_6us_v find v(vaux) at=6u
+let vaux_drift_mv = (vaux_end_v - vaux_6us_v) * 1e3
 print vaux_drift_mv
 
 * CPU TIME
