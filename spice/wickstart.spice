@@ -5,6 +5,7 @@
 .include rgate.spice
 .include dickson6.spice
 .include caux.spice
+.include aclamp.spice
 .include pgood.spice
 .include lshift.spice
 .include negpump.spice
@@ -24,6 +25,7 @@ xrg vin vg rgate
 
 xpump vin vg d13 d24 vaux vss dickson6
 xcaux vaux vss caux
+xclamp vaux vss aclamp
 xpg vaux vss en pgood
 xls en vaux vdd18 vss pg18 lshift
 
