@@ -15,6 +15,19 @@ macro: build
 noise: build
 	$(SIGNOFF) sim signoff/wickstart.toml noise --corner tt
 
+# STORED MODEL PARAMETERS
+# The sequencer's testbench and the model tests run from this tt set, so it is rewritten whenever a
+# block changes the model bench's parameters.
+MODEL_PARAMS := tests/cases/model_params_tt.txt
+MODEL_PARAMS_RUN := build/model-params
+
+.PHONY: model-params
+model-params: build
+	$(SIGNOFF) sim signoff/wickstart.toml model --corner tt --out $(MODEL_PARAMS_RUN)
+	{ echo "# written by make model-params, from the model bench at tt on the schematic"; \
+	  grep -v '^#' $(MODEL_PARAMS_RUN)/spec/model/tt/wickstart_model.params; } > $(MODEL_PARAMS_RUN)/stored.txt
+	mv $(MODEL_PARAMS_RUN)/stored.txt $(MODEL_PARAMS)
+
 # SEQUENCER LAYOUT
 flow:
 	bash flow/run.sh

@@ -1,20 +1,18 @@
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sim import ngspice  # noqa: E402
+
 SOURCE_RESISTANCE = 5
 OPTIONAL_BLOCKS = ("footer", "dickson6", "caux")
 
-ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"is not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters|"
-                   r"transient op finished|could not find a valid modelname|unknown subckt", re.I | re.M)
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
-
-class BenchError(RuntimeError):
+class BenchError(ngspice.SimulationError):
     pass
 
 
@@ -90,37 +88,19 @@ def deck(setting, title, body, control):
 
 def simulate(setting, name, text, minutes=10):
     path = setting.folder / f"{name}.sp"
-    log = path.with_suffix(".log")
     path.write_text(text)
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
-                                  cwd=setting.folder, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{path.name} ran past {minutes} minutes; see {log}") from None
-    output = log.read_text(errors="replace")
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode} on {path.name}; see {log}")
-    if found := ERROR.search(output):
-        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
-        raise BenchError(f"ngspice on {path.name}: {line.strip()}; see {log}")
-    temperatures = {float(value) for value in TEMPERATURE.findall(output)}
-    if not temperatures:
-        raise BenchError(f"{path.name} ran no analysis; see {log}")
-    if setting.temp_c is not None and any(abs(value - setting.temp_c) > 0.01 for value in temperatures):
-        raise BenchError(f"{path.name} ran at {sorted(temperatures)} C, not the corner's {setting.temp_c:g} C")
-    return output, temperatures.pop()
+    try:
+        return ngspice.run(path, minutes, setting.temp_c)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def printed(output, names):
     """Values of ngspice print lines, 'name = number', that must all be there."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
-        if not found:
-            raise BenchError(f"ngspice printed no {name}")
-        values[name] = float(found[-1])
-    return values
+    try:
+        return ngspice.printed(output, names)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def run(main):

@@ -10,12 +10,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import extract  # noqa: E402
 from extract import ExtractionError  # noqa: E402
+from sim import ngspice  # noqa: E402
 
-STORED = ROOT / "tests" / "model" / "params_tt.txt"
+STORED = ROOT / "tests" / "cases" / "model_params_tt.txt"
 BLOCK_DECKS = ("model_ring", "model_pump", "model_footer", "model_pgood", "model_passive")
 RAIL = 0.8
 RISE_STOP = "10u"
@@ -32,11 +34,6 @@ PUMP_LEVEL = 0.3e-6  # shortest held level of model_pump.sp
 SAMPLE_LEAD = 1e-9   # footer gate read this long before each transfer edge
 
 INCLUDE = re.compile(r'(?im)^[ \t]*\.include[ \t]+"?\.\./spice/[^"\s]+"?[ \t]*$')
-ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
-                   r"is not a valid .* line|^undefined parameter|unable to open|too (few|many) parameters|"
-                   r"could not find a valid modelname|unknown subckt|\bfailed!|checkvalid|not available",
-                   re.I | re.M)
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
 class Setting:
@@ -93,26 +90,11 @@ def rise_deck(setting):
 
 def simulate(setting, name, text):
     path = setting.folder / f"{name}.sp"
-    log = path.with_suffix(".log")
     path.write_text(text)
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=stream, stderr=subprocess.STDOUT,
-                                  cwd=setting.folder, timeout=MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise ExtractionError(f"{path.name} ran past {MINUTES} minutes; see {log}") from None
-    output = log.read_text(errors="replace")
-    if done.returncode:
-        raise ExtractionError(f"ngspice exited with {done.returncode} on {path.name}; see {log}")
-    if found := ERROR.search(output):
-        line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
-        raise ExtractionError(f"ngspice on {path.name}: {line.strip()}; see {log}")
-    temperatures = {float(value) for value in TEMPERATURE.findall(output)}
-    if not temperatures:
-        raise ExtractionError(f"{path.name} ran no analysis; see {log}")
-    if any(abs(value - setting.temp) > 0.01 for value in temperatures):
-        raise ExtractionError(f"{path.name} ran at {sorted(temperatures)} C, not the corner's {setting.temp:g} C")
-    return output
+    try:
+        return ngspice.run(path, MINUTES, setting.temp)[0]
+    except ngspice.SimulationError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def run_all(setting):

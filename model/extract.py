@@ -1,11 +1,15 @@
 import math
-import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-class ExtractionError(RuntimeError):
+from sim import ngspice  # noqa: E402
+
+
+class ExtractionError(ngspice.SimulationError):
     pass
 
 
@@ -13,18 +17,10 @@ class ExtractionError(RuntimeError):
 
 def printed(text, names):
     """Last value of each ngspice 'name = number' line; every name must be there."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-        if not found:
-            raise ExtractionError(f"no {name} was printed")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise ExtractionError(f"{name} reads '{found[-1]}', which is not a number") from None
-        if not math.isfinite(values[name]):
-            raise ExtractionError(f"{name} is {values[name]}")
-    return values
+    try:
+        return ngspice.printed(text, names)
+    except ngspice.SimulationError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def read_table(path, names):

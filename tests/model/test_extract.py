@@ -215,7 +215,7 @@ def run_model(tmp_path, parameters):
                           capture_output=True, text=True, timeout=60)
 
 
-STORED = ROOT / "tests" / "model" / "params_tt.txt"
+STORED = ROOT / "tests" / "cases" / "model_params_tt.txt"
 
 
 def test_model_runs_from_the_stored_parameters(tmp_path):
