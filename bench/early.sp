@@ -22,21 +22,30 @@ rsrc src_open vin 5
 xdut vin 0 vaux en vdd18 clk rst_n done wickstart
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.xcore.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.83 uA rms over 0 to 1.25 GHz: the ring's own noise current at d1, from bench noise at tt
+* It starts with the source step, since before it the ring has no supply and the kick's 0.4 ns steps
+* would only slow the run.
+itr 0 xdut.xcore.d13 trrandom(2 0.4n 3u 0.83u 0)
 
 .option klu
 
 .control
 * Every source is at zero at t = 0, so all nodes start at zero; uic skips an operating point search that
 * the poly resistors' voltage terms can throw out of range.
-tran 50p 4.5u uic
+save v(xdut.pg18) v(done) v(xdut.xcore.vg) v(xdut.xcore.d13) v(xdut.xcore.d24)
+tran 50p 4.5u 0 1n uic
 meas tran pg18_max_v max v(xdut.pg18) from=1.2u to=3u
 meas tran done_max_v max v(done) from=0 to=4.5u
 meas tran vg_min_v min v(xdut.xcore.vg) from=3.5u to=4.5u
 let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)
 meas tran swing_pp pp swing from=4.4u to=4.5u
 let swing_mv = swing_pp * 1000
-print pg18_max_v done_max_v vg_min_v swing_mv
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print pg18_max_v done_max_v vg_min_v swing_mv tran_cpu_s
 .endc
 .end

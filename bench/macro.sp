@@ -19,8 +19,10 @@ bstart vaux 0 i = (v(on) > 0.5 && v(ramp) < 1.5) ? 1e-6 : 0
 bhold 0 vaux i = v(ramp) >= 1.5 ? (1.0 - v(vaux)) / 1k : 0
 
 * CHIP LOGIC SIDE
-* 50 MHz clock from the vdd18 domain with 100 ps edges; rst_n follows vdd18 once it is up
-vck ck01 0 pulse(0 1 0 100p 100p 9.9n 20n)
+* clock from the vdd18 domain with 100 ps edges; rst_n follows vdd18 once it is up
+* The clock is held low until en, where vdd18 is still at zero, and then runs at 50 MHz. Some 3 us after
+* done, once the ring has stopped, it drops to the 1 MHz pin minimum. Its edges set most of the steps.
+vck ck01 0 pulse(0 1 1 100p 100p 9.9n 20n)
 bclk clk0 0 v = v(vdd18) * v(ck01)
 rclk clk0 clk 50
 brst rst0 0 v = v(ramp) > 1.6 ? v(vdd18) : 0
@@ -31,25 +33,85 @@ cen en 0 20f
 xdut vin 0 vaux en vdd18 clk rst_n done wickstart
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.xcore.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.83 uA rms over 0 to 1.25 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.xcore.d13 trrandom(2 0.4n 0 0.83u 0)
 
 * SWING ENVELOPE
 * peak detector on the differential drain swing, 1 ns attack and 50 ns decay
 benv 0 env i = abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) > v(env) ? (abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) - v(env)) * 1e-3 : -v(env) / 50k
 cenv env 0 1p
 
+* STEP PACER
+* Idle until the 1 ns step limit is lifted for the quiet end of the run, where its corners every
+* 10 ns bound the step.
+vpace pace 0 pulse(0 1 1 10n 10n 0 20n)
+rpace pace 0 1meg
+
 * KLU: the sequencer's 467 transistors make this the largest matrix of the project, 1.5 times faster
 .option klu
 
 .control
-* The kick's 0.31 ns steps would hold the whole run to that step, so it is set to zero once the ring
-* is running, and the run continues with steps of up to 1 ns.
-stop when time > 1.5u
-tran 50p 26u 0 1n
+save v(on) v(en) v(done) v(env) v(xdut.xcore.d13) v(xdut.xcore.d24) v(xdut.xcore.vg) i(vsrc)
+let t_stop = 26u
+let t_last = 0
+
+* KICK UNTIL THE RING RUNS
+* The kick's 0.4 ns steps would hold the whole run to that step, so it is set to zero once the
+* envelope passes 30 mV, or at 4 us for a ring that has not started by then.
+stop when v(env) > 30m
+stop when time > 4u
+tran 1n 26u
 alter @itr[pwl] = [ 0 0 1 0 ]
+let t_last = time[length(time) - 1]
+
+* CLOCK FROM EN
 delete all
-resume
+stop when v(on) > 0.5
+if t_last < t_stop
+  resume
+end
+alter @vck[pulse] = [ 0 1 0 100p 100p 9.9n 20n ]
+let t_last = time[length(time) - 1]
+
+* WAIT FOR DONE
+delete all
+stop when v(done) > 0.9
+if t_last < t_stop
+  resume
+end
+let t_last = time[length(time) - 1]
+
+* RING OFF, 3 US PAST DONE
+* stop inside the clock's low half, 12 ns into a 20 ns cycle, so the switch makes no runt pulse
+let t_slow = (floor((t_last + 3u) / 20n) + 0.6) * 20n
+delete all
+stop when time > $&t_slow
+if t_last < t_stop
+  resume
+end
+let t_last = time[length(time) - 1]
+delete all
+stop when v(env) < 0.5m
+if t_last < t_stop
+  resume
+end
+let t_last = time[length(time) - 1]
+
+* SLOW CLOCK AND LONG STEPS
+* The first slow edge comes 0.5 us after the switch, with the clock low until then. Trapezoidal
+* integration keeps a growing mode growing at any step, so a ring that restarts is still seen.
+let t_first = t_last + 0.5u
+alter @vck[pulse] = [ 0 1 $&t_first 100p 100p 499.9n 1u ]
+alter @vpace[pulse] = [ 0 1 $&t_last 10n 10n 0 20n ]
+set nostepsizelimit
+delete all
+if t_last < t_stop
+  resume
+end
+let t_last = time[length(time) - 1]
+
+* A run that stopped short of 26 us leaves every late figure unmeasured, and the row fails on that.
+let t_end_us = t_last * 1e6
 
 * events that may not happen keep a default that misses the row
 let t_en = 26e-6
@@ -74,10 +136,21 @@ if env_run < 0.03
   let swing_off_mv = 1000
   let t_off_us = 26
 end
+if t_last < t_stop - 1p
+  let swing_off_mv = 1000
+  let t_off_us = 26
+end
 meas tran en_end_v find v(en) at=26u
 meas tran vg_end_v find v(xdut.xcore.vg) at=26u
-meas tran iin_end avg i(vsrc) from=25u to=26u
+* one whole phi period of the slow clock
+meas tran iin_end avg i(vsrc) from=24u to=26u
 let iin_end_ua = abs(iin_end) * 1e6
-print t_en_us t_done_us t_off_us swing_off_mv en_end_v vg_end_v iin_end_ua
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print t_en_us t_done_us t_off_us t_end_us swing_off_mv en_end_v vg_end_v iin_end_ua tran_cpu_s
 .endc
 .end

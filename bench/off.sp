@@ -17,8 +17,8 @@ cen en 0 20f
 cpg pg18 0 5f
 
 * START-UP KICK
-* 0.79 uA rms over 0 to 1.6 GHz, the ring's own noise at d1 from the noise bench at tt
-itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.83 uA rms over 0 to 1.25 GHz, the ring's own noise current at d1 from the noise bench at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.83u 0)
 
 * CONVERTER
 * holds the auxiliary rail and the logic supply from the start, and does not load vin
@@ -42,14 +42,13 @@ cphib pump_phib 0 10f
 set num_threads=1
 save v(xdut.vg) v(xdut.d13) v(xdut.d24) v(pump_phi) i(vsrc)
 
-* The kick is set to zero 0.7 us after the first phase, once the ring has stopped, because its 0.31 ns
+* The kick is set to zero 0.7 us after the first phase, once the ring has stopped, because its 0.4 ns
 * steps would cost about 7 CPU s per microsecond while the pump rails settle.
 stop when time > 1.3u
 tran 0.1n 24u 0 10n
 alter @itr[pwl] = [ 0 0 1 0 ]
 delete all
 resume
-rusage trantime
 
 * RING BEFORE SHUT-DOWN
 let diff = v(xdut.d13) - v(xdut.d24)
@@ -81,6 +80,12 @@ if (run_max - run_min) < 0.03
 end
 let vg_drift_mv = (vg_v - vg_early) * 1e3
 let swing_off_mv = (off_max - off_min) * 1e3
-print swing_run_mv vneg_time_us iin_ua vg_v vg_drift_mv swing_off_mv
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print swing_run_mv vneg_time_us iin_ua vg_v vg_drift_mv swing_off_mv tran_cpu_s
 .endc
 .end

@@ -18,8 +18,8 @@ cen en 0 20f
 cpg pg18 0 5f
 
 * START-UP KICK
-* 0.79 uA rms over 0 to 1.6 GHz, the ring's own noise at d1 from the noise bench at tt
-itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.83 uA rms over 0 to 1.25 GHz, the ring's own noise current at d1 from the noise bench at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.83u 0)
 
 * FAILING CONVERTER
 * holds the auxiliary rail and raises the logic supply, then lets both go at the collapse
@@ -41,9 +41,9 @@ cphi pump_phi 0 10f
 cphib pump_phib 0 10f
 
 * RESTART KICKS
-* One noise sample of 0.79 uA for 0.31 ns every 5 us after the collapse. A single sample starts the
+* One noise sample of 0.83 uA for 0.4 ns every 5 us after the collapse. A single sample starts the
 * ring later than the continuous kick does, so the restart time is an upper bound, to within 5 us.
-ikick 0 xdut.d13 pulse(0 0.79u {collapse} 50p 50p 0.31n 5u)
+ikick 0 xdut.d13 pulse(0 0.83u {collapse} 50p 50p 0.4n 5u)
 
 * MONITORS
 brec margin 0 v = v(xdut.vg) - 0.8 * v(vin)
@@ -53,35 +53,10 @@ bdiff diff 0 v = v(xdut.d13) - v(xdut.d24)
 set num_threads=1
 let t_collapse = 3u
 
-* RECOVERY, WITHOUT ANY KICK
-* The ring stays at its operating point for most of this run, so vg's slow return through rgate costs
-* few steps. Numerical noise alone starts it some 200 us after the collapse at ss_cold, a little before
-* vg is back, and the run ends once vg is back.
-alter @itr[pwl] = [ 0 0 1 0 ]
-alter @ikick[pwl] = [ 0 0 1 0 ]
-save v(xdut.vg) v(margin) v(diff) v(xdut.xneg.gate3) v(xdut.xneg.gate4)
-stop when time > 3.1u
-tran 1n 400u 0 20n
-delete all
-stop when v(margin) > 0
-resume
-rusage trantime
-meas tran vg_off find v(xdut.vg) at=3u
-meas tran t_recover when v(margin)=0 rise=1 td=3.1u
-meas tran gate3_min min v(xdut.xneg.gate3) from=3u
-meas tran gate4_min min v(xdut.xneg.gate4) from=3u
-meas tran gate3_10us find v(xdut.xneg.gate3) at=13u
-meas tran gate4_10us find v(xdut.xneg.gate4) at=13u
-meas tran ring_max max v(diff) from=3u
-let vg_recover_us = (t_recover - t_collapse) * 1e6
-print vg_off vg_recover_us gate3_min gate4_min gate3_10us gate4_10us ring_max
-
-* RESTART, WITH THE KICKS
 * The ring starts, is stopped by the pump, and must start again by itself after the collapse. The
-* start-up noise is set to zero once the ring is off, because its 0.31 ns steps would cost about 7 CPU s
+* start-up noise is set to zero once the ring is off, because its 0.4 ns steps would cost about 7 CPU s
 * per microsecond of the recovery, and the run ends 1 us after the swing passes 30 mV.
-reset
-save v(xdut.vg) v(diff) v(pump_phi)
+save v(xdut.vg) v(diff) v(pump_phi) v(xdut.xneg.gate3) v(xdut.xneg.gate4)
 stop when time > 1.5u
 tran 0.1n 400u 0 10n
 alter @itr[pwl] = [ 0 0 1 0 ]
@@ -93,22 +68,45 @@ let t_end = t_restart + 1u
 let t_window = t_restart + 0.7u
 delete all
 stop when time > $&t_end
-resume
-rusage trantime
+if t_restart < 400u
+  resume
+end
+
+* RING BEFORE AND AFTER SHUT-DOWN
 meas tran run_max max v(diff) from=0.5u to=0.75u
 meas tran run_min min v(diff) from=0.5u to=0.75u
 meas tran off_max max v(diff) from=2.7u to=3u
 meas tran off_min min v(diff) from=2.7u to=3u
-meas tran vg_restart find v(xdut.vg) at=$&t_restart
 meas tran phi_first when v(pump_phi)=0.9 rise=1
 meas tran vg_low when v(xdut.vg)=-0.6 fall=1
-meas tran end_max max v(diff) from=$&t_window to=$&t_end
-meas tran end_min min v(diff) from=$&t_window to=$&t_end
 let swing_run_mv = (run_max - run_min) * 1e3
 let swing_off_mv = (off_max - off_min) * 1e3
-let restart_us = (t_restart - t_collapse) * 1e6
 let vneg_time_us = (vg_low - phi_first) * 1e6
+
+* RELEASE AFTER THE COLLAPSE
+meas tran vg_off find v(xdut.vg) at=3u
+meas tran gate3_min min v(xdut.xneg.gate3) from=3u to=$&t_restart
+meas tran gate4_min min v(xdut.xneg.gate4) from=3u to=$&t_restart
+meas tran gate3_10us find v(xdut.xneg.gate3) at=13u
+meas tran gate4_10us find v(xdut.xneg.gate4) at=13u
+
+* RESTART
+meas tran vg_restart find v(xdut.vg) at=$&t_restart
+meas tran end_max max v(diff) from=$&t_window to=$&t_end
+meas tran end_min min v(diff) from=$&t_window to=$&t_end
+let restart_us = (t_restart - t_collapse) * 1e6
 let swing_restart_mv = (end_max - end_min) * 1e3
-print swing_run_mv swing_off_mv vneg_time_us restart_us vg_restart swing_restart_mv
+* a ring that was never stopped has not restarted
+if t_restart < t_collapse
+  let swing_restart_mv = 0
+end
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print swing_run_mv swing_off_mv vneg_time_us vg_off gate3_min gate4_min gate3_10us gate4_10us
+print restart_us vg_restart swing_restart_mv tran_cpu_s
 .endc
 .end
