@@ -120,7 +120,9 @@ let t_down = 26e-6
 meas tran t_en when v(on)=0.5 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_down when v(env)=1m fall=last
-meas tran env_end find v(env) at=26u
+* The end values are read 1 ns early, because the last time point can fall a hair short of 26 us and a
+* find at the very end then finds nothing.
+meas tran env_end find v(env) at=25.999u
 if env_end > 1m
   let t_down = 26e-6
 end
@@ -140,8 +142,8 @@ if t_last < t_stop - 1p
   let swing_off_mv = 1000
   let t_off_us = 26
 end
-meas tran en_end_v find v(en) at=26u
-meas tran vg_end_v find v(xdut.xcore.vg) at=26u
+meas tran en_end_v find v(en) at=25.999u
+meas tran vg_end_v find v(xdut.xcore.vg) at=25.999u
 * one whole phi period of the slow clock
 meas tran iin_end avg i(vsrc) from=24u to=26u
 let iin_end_ua = abs(iin_end) * 1e6
