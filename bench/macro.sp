@@ -109,8 +109,6 @@ if t_last < t_stop
   resume
 end
 let t_last = time[length(time) - 1]
-
-* A run that stopped short of 26 us leaves every late figure unmeasured, and the row fails on that.
 let t_end_us = t_last * 1e6
 
 * events that may not happen keep a default that misses the row
@@ -138,6 +136,7 @@ if env_run < 0.03
   let swing_off_mv = 1000
   let t_off_us = 26
 end
+* a run that stopped short of its end has not shown the ring staying off
 if t_last < t_stop - 1p
   let swing_off_mv = 1000
   let t_off_us = 26
