@@ -22,10 +22,10 @@ rsrc src_open vin 5
 xdut vin 0 vaux en vdd18 clk rst_n done wickstart
 
 * START-UP NOISE
-* 0.83 uA rms over 0 to 1.25 GHz: the ring's own noise current at d1, from bench noise at tt
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
 * It starts with the source step, since before it the ring has no supply and the kick's 0.4 ns steps
 * would only slow the run.
-itr 0 xdut.xcore.d13 trrandom(2 0.4n 3u 0.83u 0)
+itr 0 xdut.xcore.d13 trrandom(2 0.4n 3u 0.80u 0)
 
 .option klu
 

@@ -33,8 +33,8 @@ cen en 0 20f
 xdut vin 0 vaux en vdd18 clk rst_n done wickstart
 
 * START-UP NOISE
-* 0.83 uA rms over 0 to 1.25 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.xcore.d13 trrandom(2 0.4n 0 0.83u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.xcore.d13 trrandom(2 0.4n 0 0.80u 0)
 
 * SWING ENVELOPE
 * peak detector on the differential drain swing, 1 ns attack and 50 ns decay

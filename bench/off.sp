@@ -17,8 +17,8 @@ cen en 0 20f
 cpg pg18 0 5f
 
 * START-UP KICK
-* 0.83 uA rms over 0 to 1.25 GHz, the ring's own noise current at d1 from the noise bench at tt
-itr 0 xdut.d13 trrandom(2 0.4n 0 0.83u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 * CONVERTER
 * holds the auxiliary rail and the logic supply from the start, and does not load vin

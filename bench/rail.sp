@@ -14,8 +14,8 @@ cpg pg18 0 5f
 xdut vin 0 vaux en vdd18 pg18 phi phib wickstart_core
 
 * START-UP NOISE
-* 0.79 uA rms over 0 to 1.6 GHz: the ring's own noise current at d1, from bench noise at tt
-itr 0 xdut.d13 trrandom(2 0.31n 0 0.79u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 save v(vaux)

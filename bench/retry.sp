@@ -18,8 +18,8 @@ cen en 0 20f
 cpg pg18 0 5f
 
 * START-UP KICK
-* 0.83 uA rms over 0 to 1.25 GHz, the ring's own noise current at d1 from the noise bench at tt
-itr 0 xdut.d13 trrandom(2 0.4n 0 0.83u 0)
+* 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
+itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 * FAILING CONVERTER
 * holds the auxiliary rail and raises the logic supply, then lets both go at the collapse
@@ -41,9 +41,9 @@ cphi pump_phi 0 10f
 cphib pump_phib 0 10f
 
 * RESTART KICKS
-* One noise sample of 0.83 uA for 0.4 ns every 5 us after the collapse. A single sample starts the
+* One noise sample of 0.80 uA for 0.4 ns every 5 us after the collapse. A single sample starts the
 * ring later than the continuous kick does, so the restart time is an upper bound, to within 5 us.
-ikick 0 xdut.d13 pulse(0 0.83u {collapse} 50p 50p 0.4n 5u)
+ikick 0 xdut.d13 pulse(0 0.80u {collapse} 50p 50p 0.4n 5u)
 
 * MONITORS
 brec margin 0 v = v(xdut.vg) - 0.8 * v(vin)
