@@ -114,6 +114,11 @@ Rows that miss are on the pending list with their reasons.
 unit tests (pytest and the sequencer's own checks) and then `signoff run` on every configuration in
 `signoff/`. Rows that are not met yet are listed in `signoff/pending`, which CI prints.
 
+Two targets run outside CI. `make crossings` runs each block's shortest bench once at corners that
+cross the conditions of ss_cold and ff_hot, and writes `doc/crossings.md`. `make model-params`
+regenerates the model's stored parameters at tt, `tests/cases/model_params_tt.txt`, which the
+sequencer's testbench reads.
+
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice, Yosys,
 Icarus Verilog, Python 3 with numpy and pytest, GNU make, and the SKY130 kit under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
@@ -128,9 +133,14 @@ on the pending list.
 | synth/ | Yosys script and the writer of the sequencer's transistor netlist |
 | bench/ | ngspice testbenches, named as the rows name them |
 | budget/ | start-up budget after equations (4) and (6) of the reference paper, its sweep and the vddmin search |
+| model/ | real-number model of the macro, its parameter extraction and its comparison with the transistors |
+| sim/ | the ngspice runner shared by budget/ and model/ |
+| crossings/ | corners and script of `make crossings` |
+| flow/ | the sequencer's OpenROAD flow script, constraints and its figures |
+| mk/ | make fragments for the sequencer and the crossings |
 | tests/ | pytest tests, sequencer testbenches, test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the crossed-corner figures |
 
 The reference for the start-up budget is "Analysis and Design of Ultra-Low-Voltage Inductive Ring
 Oscillators for Energy-Harvesting Applications" by M. B. Machado, M. C. Schneider and

@@ -129,3 +129,59 @@ microseconds, and the first pull-down took 0.5 us. The bleeders are now 1 MOhm a
 An off-current window at 3 us read the current with which the dickson6 nodes recharge from the held
 rail, and which flows back into the source (+0.43 uA at ff_hot against 0.15 uA settled). The window is
 now at 20 to 24 us, with the start-up noise set to zero once the ring is off.
+
+## Power-good powered up in hold with standard bypass switches
+The first detector with a defined fall used standard-threshold switches to bypass its hold
+extensions. At ss, 0 C the pgb node stayed below their threshold, the extensions' gate coupling lifted
+the comparator nodes, the detector powered up in hold and the trip read 0.37 V (bench pgood). The
+bypasses are now low-threshold, the first inverter is skewed high, and MOS capacitors sit on pgb and
+pg.
+
+## Power-good extensions gated by pg
+With the extension gates on pg, both branches were open while pg was still rising, the detector
+stalled halfway and the ss_cold trip read 0.84 V (bench pgood). The extension gates are now on vaux.
+
+## Low-threshold first inverter in power-good
+A low-threshold NMOS in the first inverter, tried for speed, let the mirror's leakage at ff, 70 C
+exceed the stack current below about 0.33 V, so pg latched high at 0.37 V, and the inverter drew
+0.31 uA (bench pgood). The inverter keeps its standard NMOS.
+
+## Power-good bounce at the trip
+On the 0.5 mV/us ramp at tt, pg rises, falls 1.6 us later and rises again 1 us after that, because
+the stack extension's inner nodes charge for microseconds after its switch opens (bench pgood,
+waveform read outside CI). trip_v reads the first rise, so no row sees it, and no bench has run a
+hand-over on such a slow ramp. On the start-up ramps of bench rise, en rises once. Two fixes failed. Opening the
+reference side one inverter later left the bounce in place and moved the trip to 0.604 V. Moving the
+extension above the stack removed it, but at ff_hot the trip fell to 0.560 V (0.550 V in one
+mismatch sample) and the hysteresis to 33 mV. Not fixed.
+
+## Unclamped auxiliary rail
+From 300 mV with the converter absent, vaux reached 2.68 V at ff_hot and 2.34 V at ss_cold after
+7 us and was still rising (bench rail without aclamp).
+
+## Plain diode stack as the rail clamp
+Two diode-connected pfet_01v8_hvt sized for 4 nA at 1.0 V at ff, 70 C needed about 1.96 V for 3 uA and
+2.09 V for 10 uA at ss, 0 C, while the pump drives 5 uA into 1.9 V at ss_cold and 10 uA at ff_hot
+from 300 mV (DC sweeps and a held-rail probe, run outside the project). The stack's knee spreads
+about 0.36 V between those corners. aclamp now compares a diode stack against a low-threshold device
+held off, whose leakage tracks the stack's, and drives a shunt from the node between them.
+
+## Clamp overshoot with a large shunt
+The first comparator clamp (4/1 stack, 50/1 sink, 20/1 shunt) let the rail overshoot to 2.05 V at
+ff_hot and 2.24 V at ss_cold before settling near 1.66 V (bench rail), because the picoampere sense
+node could not charge the shunt gate during the rise. The stack is now 36/1, the sink 100/0.5 and the
+shunt 10/0.5.
+
+## Junction leakage sets the clamp level at ss, 0 C
+At ss, 0 C the sink's channel current is so small that its drain junction leakage dominates. A run
+without junction areas predicted about 1.4 V at 10 uA, and with them the DC sweep gives 1.73 V. Every
+clamp device now carries its junction areas.
+
+## Macro end values read at the last time point
+In one sign-off run the macro bench at ss_cold found no value for the figures read at exactly 26 us,
+the run's end, where the last time point can fall just short. The end values are now read 1 ns
+earlier, and a run that stops before its end is made to miss its rows.
+
+## Slow runs with no step limit after shut-down
+The early bench gave tran no maximum step, so every step was held to 50 ps for the whole run, and it
+cost about 19 CPU minutes. It now runs with a 1 ns limit and its kick starts at the source step.
