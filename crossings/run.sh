@@ -7,6 +7,7 @@ benches=("$@")
 out=build/crossings
 doc=doc/crossings.md
 signoff=${SIGNOFF:-signoff}
+jobs=${CROSSING_JOBS:-2}
 
 if [ ${#benches[@]} -eq 0 ]; then
     echo "usage: crossings/run.sh BENCH..." >&2
@@ -16,7 +17,7 @@ fi
 rm -rf "$out"
 mkdir -p "$out"
 
-# RUNS, TWO AT A TIME
+# RUNS, TWO AT A TIME UNLESS CROSSING_JOBS SAYS OTHERWISE
 run_one() {
     local corner=$1 bench=$2 status=0
     "$signoff" sim "$config" "$bench" --corner "$corner" --out "$out/${bench}_$corner" \
@@ -32,7 +33,7 @@ for corner in "${corners[@]}"; do
     for bench in "${benches[@]}"; do
         echo "$corner $bench"
     done
-done | xargs -P 2 -n 2 bash -c 'run_one "$0" "$1"'
+done | xargs -P "$jobs" -n 2 bash -c 'run_one "$0" "$1"'
 wall=$(( $(date +%s) - start ))
 
 # DOCUMENT
@@ -48,7 +49,7 @@ cell() {
 
 {
     echo "Made by \`make crossings\` (\`bash crossings/run.sh ${benches[*]}\`) on commit $commit,"
-    echo "in $(( wall / 60 )) min $(( wall % 60 )) s of wall time with two runs at a time."
+    echo "in $(( wall / 60 )) min $(( wall % 60 )) s of wall time with $jobs runs at a time."
     echo
     echo "# Crossed corners"
     echo
