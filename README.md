@@ -35,8 +35,9 @@ drawing from the source.
 The chip must meet three pin requirements. The converter holds vaux at 1.0 V once vdd18 is up,
 because pgood alone would drain the rail and drop en. clk keeps running at 1 MHz or more for as long
 as done is high, because vg stays below ground only while the negative pump is clocked: rgate pulls
-it back to the source, and at ff_hot the footer passes 0.5 uA some 41 us after the last clock edge
-(scratch runs of the off bench's circuit outside CI; 167 kHz was too slow there and 250 kHz held it). rst_n is
+it back to the source. With clk at 1 MHz (phi at 500 kHz) the input current after shut-down is
+0.13 uA at ff_hot, 70 C and 300 mV (bench off, row off_current_slow_clock). How long the footer
+stays off after the clock stops was measured only for the first cut's narrower footer. rst_n is
 released only once vdd18 is up, because the level shifter's output can be high while vdd18 ramps.
 
 ## Design
@@ -65,6 +66,22 @@ ff_hot lie between -0.625 and -0.599 mS (signoff sim of bench startup on the des
 The budget script (equations (4) and (6) of the reference paper) keeps the paper's V_G = V_D case as
 its reference and adds the drawn bias, where the coupling ratio (0.92 at ff_hot) scales gm and the
 inductor, pump and bias resistors load each drain.
+
+dickson6 takes its clock from the two antiphase drain pairs, with every pump capacitor split in
+halves over the two in-phase drains so that the four tanks stay equal. From 150 mV the rail reaches
+0.8 V in 3.2, 6.5 and 3.5 us at tt, ss_cold and ff_hot (bench rise). From 120 mV at ss_cold the pump
+is at its weakest. The rail is at 0.60 V after 10 us, and in the whole macro en rises at 19.6 us and
+the ring is off at 22.5 us (benches rise and macro at ss_cold).
+
+pgood compares the mirrored current of a standard-threshold device with a low-threshold stack, both
+gated by vaux, and needs no bias circuit to start. Once pg is high, extensions switch into both
+branches, so the same comparison releases pg at a defined level, 83 to 140 mV below the rising trip.
+The mirror is small, so en rises at vaux = 0.72 V on the real ramp at tt and ss_cold, where a slow
+ramp trips it at 0.63 and 0.67 V (benches rise and pgood). aclamp holds vaux at or below 1.78 V from
+a 300 mV source at every corner when the converter is absent, and draws at most 0.66 nA at 1.0 V
+(benches rail and clamp). It compares a stack of two diode-connected PMOS against a low-threshold
+NMOS held off, whose leakage tracks the stack's over process and temperature, and drives a small
+shunt from the node between them.
 
 Transient analysis in ngspice is noiseless, so every start-up bench injects a seeded trrandom current
 at d13 of 0.80 uA rms with 0.4 ns steps, the ring's own equivalent noise current over 0 to 1.26 GHz
