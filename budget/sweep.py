@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import startup  # noqa: E402
 from circuit import BenchError, Setting, deck, printed, ring, run, simulate  # noqa: E402
+from sim import ngspice  # noqa: E402
 
 START, STEP, POINTS = 0.002, 0.002, 150  # V_DD from 2 mV to 0.3 V; n is undefined at zero bias
 AC_START, AC_STOP, AC_PER_DECADE = 50e6, 3e9, 400
@@ -34,11 +35,11 @@ def ring_subcircuit(setting):
         path = (setting.netlist.parent / line).resolve()
         if path.is_file():
             text += "\n" + path.read_text()
-    found = re.search(r"(?ims)^\s*\.subckt\s+ring4\s+(.*?)$(.*?)^\s*\.ends", text)
-    if not found:
+    block = ngspice.subcircuit(text, "ring4")
+    if block is None:
         raise BenchError(f"{setting.netlist} has no subcircuit ring4")
-    return found.group(1).split(), [line.split() for line in found.group(2).splitlines()
-                                    if line.strip() and not line.lstrip().startswith("*")]
+    header, *body = block.splitlines()[:-1]
+    return header.split()[2:], [line.split() for line in body if line.strip() and not line.lstrip().startswith("*")]
 
 
 def stage_devices(setting):

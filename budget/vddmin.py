@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import startup  # noqa: E402
 from circuit import BenchError, Setting, deck, printed, run, simulate  # noqa: E402
+from sim import ngspice  # noqa: E402
 from sweep import budget_figures  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 TRIALS = 4
 FIRST_STEP = 0.008
 RESOLUTION = 0.001
@@ -44,19 +43,10 @@ class Trial:
         return self.growth >= GROWTH or (self.growth >= SETTLED and self.swing >= SWING)
 
 
-def core_subcircuit():
-    """The analog core as the top level connects it, with rgate on the footer gate; its leaves come from the netlist."""
-    path = ROOT / "spice" / "wickstart.spice"
-    found = re.search(r"(?ims)^\.subckt\s+wickstart_core\b.*?^\.ends\b[^\n]*", path.read_text())
-    if not found:
-        raise BenchError(f"{path} has no subcircuit wickstart_core")
-    return found.group(0)
-
-
 def trial_deck(setting, source, noise, step):
     lines = [f"vsource s 0 pwl(0 0 10n {source:.6g})", "rsource s vin 5",
              "vdd vdd18 0 0", "vphi phi 0 0", "vphib phib 0 0", "cen en 0 20f", "cpg pg18 0 5f",
-             core_subcircuit(), "xcore vin 0 vaux en vdd18 pg18 phi phib wickstart_core",
+             ngspice.core_subcircuit(), "xcore vin 0 vaux en vdd18 pg18 phi phib wickstart_core",
              # trrandom repeats with the header's seed, which trnoise cannot.
              f"inoise 0 xcore.d13 dc 0 trrandom(2 {step:g} 0 {noise:g} 0)"]
     a, b = "xcore.d13", "xcore.d24"

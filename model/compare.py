@@ -57,12 +57,10 @@ class Setting:
 # DECKS
 
 def core_subcircuit():
-    """The analog core as the top level connects it; its leaves come from the signoff netlist."""
-    text = (ROOT / "spice" / "wickstart.spice").read_text()
-    found = re.search(r"(?ims)^\.subckt\s+wickstart_core\b.*?^\.ends\b[^\n]*", text)
-    if not found:
-        raise ExtractionError("spice/wickstart.spice has no subcircuit wickstart_core")
-    return found.group(0)
+    try:
+        return ngspice.core_subcircuit()
+    except ngspice.SimulationError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def prepare(setting, text):

@@ -62,3 +62,18 @@ def printed(text, names):
         if not math.isfinite(values[name]):
             raise SimulationError(f"{name} is {values[name]}")
     return values
+
+
+def subcircuit(text, name):
+    """The block of subcircuit NAME in a netlist text, from its .subckt line to its .ends, or None."""
+    found = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{re.escape(name)}\b.*?^[ \t]*\.ends\b[^\n]*", text)
+    return found.group(0) if found else None
+
+
+def core_subcircuit():
+    """The analog core as the top level connects it; benches take its leaves from the signoff netlist."""
+    path = Path(__file__).resolve().parent.parent / "spice" / "wickstart.spice"
+    block = subcircuit(path.read_text(), "wickstart_core")
+    if block is None:
+        raise SimulationError(f"{path} has no subcircuit wickstart_core")
+    return block

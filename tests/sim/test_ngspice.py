@@ -67,3 +67,17 @@ def test_transient_operating_point_fails_unless_allowed():
 def test_output_without_analysis_fails():
     with pytest.raises(SimulationError, match="ran no analysis"):
         ngspice.check("out_v = 0.75\n", "deck", "deck.log")
+
+
+def test_subcircuit_block_from_netlist_text():
+    text = "* top\n.subckt inner a b\nr1 a b 1k\n.ends inner\n.subckt outer a\nxi a 0 inner\n.ends\n"
+    assert ngspice.subcircuit(text, "inner") == ".subckt inner a b\nr1 a b 1k\n.ends inner"
+    assert ngspice.subcircuit(text, "outer").splitlines()[1] == "xi a 0 inner"
+    assert ngspice.subcircuit(text, "inn") is None
+    assert ngspice.subcircuit(text, "missing") is None
+
+
+def test_core_subcircuit_is_the_top_level_core():
+    block = ngspice.core_subcircuit()
+    assert block.splitlines()[0].split()[:2] == [".subckt", "wickstart_core"]
+    assert any(line.split()[-1] == "ring4" for line in block.splitlines())
