@@ -185,3 +185,9 @@ earlier, and a run that stops before its end is made to miss its rows.
 ## Slow runs with no step limit after shut-down
 The early bench gave tran no maximum step, so every step was held to 50 ps for the whole run, and it
 cost about 19 CPU minutes. It now runs with a 1 ns limit and its kick starts at the source step.
+
+## Early bench read the swing after a finished hand-over
+With the faster power-good, the early bench at ff_hot read 0.97 mV and missed early_start (sign-off
+run on a clean clone). The ring had started, the rail had tripped pgood within a microsecond of the
+300 mV step, and the sequencer, already out of reset, had raised done at 4.32 us and stopped the ring
+before the 4.4 to 4.5 us window. The bench now takes the largest swing between the step and 4.5 us.
