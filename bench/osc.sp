@@ -64,5 +64,12 @@ let footer_drop_mv = src_avg * 1000
 let headroom_mv = (drain_avg - src_avg) * 1000
 print swing_mv freq_mhz source_drop_mv inductor_drop_mv footer_drop_mv headroom_mv
 print bias_settle_us gate_bias_mv
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print tran_cpu_s
 .endc
 .end

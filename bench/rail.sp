@@ -28,7 +28,10 @@ let vaux_drift_mv = (vaux_end_v - vaux_6us_v) * 1e3
 print vaux_drift_mv
 
 * CPU TIME
-* ngspice replaces $$ with its own process id
-echo cpu_s = `ps -o times= -p $$`
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print tran_cpu_s
 .endc
 .end

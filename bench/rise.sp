@@ -24,10 +24,11 @@ itr 0 xdut.d13 trrandom(2 0.4n 0 0.80u 0)
 
 .control
 * RISE
-* The run stops once vaux is past 0.8 V and en has risen; nothing later is read from it.
+* The run stops once vaux is past 0.8 V, and a rail still short of it at 8.5 us has missed the
+* 8 us limit whatever comes later.
 save v(vaux) v(en) v(src_open) i(vsrc) v(xdut.xring.g1) v(xdut.xring.g2) v(xdut.xring.g3) v(xdut.xring.g4)
 stop when v(vaux) > 0.81
-tran 50p 10u
+tran 50p 8.5u
 delete all
 let t_end = time[length(time) - 1]
 let t_cross = 0
@@ -76,11 +77,21 @@ let bias_settle_us = settle * 1e6
 print bias_settle_us
 
 * LOAD LINE AT 0.8 V
-alter rhold = 10
-save i(vhold)
-tran 50p 2u
-meas tran i_hold avg i(vhold) from=1.5u to=2u
-let pump_ua_at_800mv = i_hold * 1e6
-print pump_ua_at_800mv
+* only for a rail that got there, since a pump that cannot reach 0.8 V delivers nothing at it
+if t_cross > 0
+  alter rhold = 10
+  save i(vhold)
+  tran 50p 2u
+  meas tran i_hold avg i(vhold) from=1.5u to=2u
+  let pump_ua_at_800mv = i_hold * 1e6
+  print pump_ua_at_800mv
+end
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print tran_cpu_s
 .endc
 .end
