@@ -1,4 +1,4 @@
-* rise: auxiliary rail charge-up from a source step, and the pump load line
+* rise: auxiliary rail charge-up from a source step
 .include ../spice/wickstart.spice
 
 * SOURCE
@@ -12,11 +12,6 @@ vphib phib 0 0
 cen en 0 20f
 cpg pg18 0 5f
 xdut vin 0 vaux en vdd18 pg18 phi phib wickstart_core
-
-* LOAD-LINE PROBE
-* open during the rise; the second run closes it onto 0.8 V
-rhold vaux hold 1e12
-vhold hold 0 0.8
 
 * START-UP NOISE
 * 0.80 uA rms over 0 to 1.26 GHz: the ring's own noise current at d1, from bench noise at tt
@@ -75,17 +70,6 @@ while window_start < final_start
 end
 let bias_settle_us = settle * 1e6
 print bias_settle_us
-
-* LOAD LINE AT 0.8 V
-* only for a rail that got there, since a pump that cannot reach 0.8 V delivers nothing at it
-if t_cross > 0
-  alter rhold = 10
-  save i(vhold)
-  tran 50p 2u
-  meas tran i_hold avg i(vhold) from=1.5u to=2u
-  let pump_ua_at_800mv = i_hold * 1e6
-  print pump_ua_at_800mv
-end
 
 * CPU TIME
 * the process's own user and system time, which Linux counts in 10 ms ticks

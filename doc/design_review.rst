@@ -29,7 +29,8 @@ ring, added R11 to R17. Each row names the test or run that covers the case in t
      - The pump clock is bounded by twice the device headroom, so six stages cannot hold 0.8 V while
        they deliver the charge that 20 pF needs in 5 us.
      - The pump is budgeted as a load line: at least 3.4 uA at vaux = 0.8 V from 150 mV.
-     - Bench ``rise`` prints ``pump_ua_at_800mv`` beside ``t_aux_us`` at every corner.
+     - Bench ``pump`` prints ``pump_ua_at_800mv`` at every corner (row pump_load); bench ``rise``
+       prints ``t_aux_us``.
    * - R3
      - fatal
      - A PMOS output switch driven between 0 and vdd18 never conducts from vg into a plate at

@@ -1,5 +1,5 @@
 # CROSSED CORNERS, OUTSIDE CI
-CROSSING_BENCHES ?= startup osc rise pgood lshift off clamp rail
+CROSSING_BENCHES ?= startup osc rise pump pgood lshift off clamp rail
 
 .PHONY: crossings
 
