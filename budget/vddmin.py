@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -123,6 +124,8 @@ def main(argv=None):
     for number, item in enumerate(trials, 1):
         startup.show([(f"trial{number}_mv", item.source * 1e3), (f"trial{number}_growth", item.growth),
                       (f"trial{number}_sustained", int(item.sustained))])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    startup.show([("simulation_cpu_s", cpu.ru_utime + cpu.ru_stime)])
     return 0
 
 
