@@ -13,6 +13,7 @@ drawing from the source.
                         |      gates: C from drain k-1, R to vb        | gate vg
                         +--[rgate]-----------------------------------+-- vg
                         +--[dickson6] (first device gated by vg) --> vaux --[caux 20 pF]
+                                                                      +--[aclamp]
                                                                       +--[pgood]--> en (converter)
                                                                       +--[lshift]--> pg18
  vdd18, clk, rst_n --> [handover_seq] <-- pg18       phi, phib --> [negpump] --> vg
@@ -46,7 +47,8 @@ We run the ring's natives at L = 0.65 um, in the upper nvt model bin, where the 
 +0.09, +0.04 and -0.03 V at ss_cold, tt and ff_hot. Tying each gate to the previous drain, as the
 reference paper does, puts the device at the edge of triode at ff_hot, and the ring then has no gain
 left for the pump's load. Each gate of ring4 is therefore coupled from the previous drain through a
-4.7 pF MIM capacitor, about nine times its own gate capacitance, and biased through 15 kOhm of
+4.7 pF MIM capacitor, over ten times its own gate capacitance (coupling ratio 0.92 to 0.95 at f0,
+budget bench), and biased through 15 kOhm of
 res_xhigh_po to an inner node vb. Two stacked diode-connected natives at the ring's L set vb above src
 and are fed from the four drains through 15 kOhm each. They follow the threshold, so the gate
 overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, tt and ff_hot from
@@ -70,8 +72,9 @@ inductor, pump and bias resistors load each drain.
 dickson6 takes its clock from the two antiphase drain pairs, with every pump capacitor split in
 halves over the two in-phase drains so that the four tanks stay equal. From 150 mV the rail reaches
 0.8 V in 3.2, 6.5 and 3.5 us at tt, ss_cold and ff_hot (bench rise). From 120 mV at ss_cold the pump
-is at its weakest. The rail is at 0.60 V after 10 us, and in the whole macro en rises at 19.6 us and
-the ring is off at 22.5 us (benches rise and macro at ss_cold).
+is at its weakest. The rail is at 0.60 V after 10 us (bench rise run to 10 us at ss_cold from 120 mV,
+outside CI), and in the whole macro en rises at 19.6 us and the ring is off at 22.5 us (bench macro
+at ss_cold).
 
 pgood compares the mirrored current of a standard-threshold device with a low-threshold stack, both
 gated by vaux, and needs no bias circuit to start. Once pg is high, extensions switch into both
