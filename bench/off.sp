@@ -47,8 +47,21 @@ save v(xdut.vg) v(xdut.d13) v(xdut.d24) v(pump_phi) i(vsrc)
 stop when time > 1.3u
 tran 0.1n 24u 0 10n
 alter @itr[pwl] = [ 0 0 1 0 ]
+
+* SHUT-DOWN CHECK
+* A ring still swinging at 6 us, 5.4 us after the first phase, has not been shut down. The rest of
+* the run would only repeat that at the full cost of a running ring, so the run ends there.
 delete all
+stop when time > 6u
 resume
+let check = v(xdut.d13) - v(xdut.d24)
+meas tran check_max max check from=5.5u to=6u
+meas tran check_min min check from=5.5u to=6u
+if (check_max - check_min) < 0.03
+  delete all
+  resume
+end
+let t_end = time[length(time) - 1]
 
 * RING BEFORE SHUT-DOWN
 let diff = v(xdut.d13) - v(xdut.d24)
@@ -67,12 +80,20 @@ let vneg_time_us = (vg_low - phi_first) * 1e6
 
 * LATE WINDOW, 100 PHI PERIODS
 * The dickson6 nodes recharge from the held rail for some 20 us at ss, 70 C, and their displacement
-* current flows back into the source, so the window closes the run.
-meas tran isrc_avg avg i(vsrc) from=20u to=24u
-meas tran vg_v avg v(xdut.vg) from=20u to=24u
-meas tran vg_early avg v(xdut.vg) from=16u to=20u
-meas tran off_max max diff from=20u to=24u
-meas tran off_min min diff from=20u to=24u
+* current flows back into the source, so the window closes the run. A run ended at the shut-down
+* check reads its last half microsecond, where the ring still runs.
+if t_end > 23.9u
+  let window_start = 20u
+  let early_start = 16u
+else
+  let window_start = t_end - 0.5u
+  let early_start = t_end - 1u
+end
+meas tran isrc_avg avg i(vsrc) from=$&window_start to=$&t_end
+meas tran vg_v avg v(xdut.vg) from=$&window_start to=$&t_end
+meas tran vg_early avg v(xdut.vg) from=$&early_start to=$&window_start
+meas tran off_max max diff from=$&window_start to=$&t_end
+meas tran off_min min diff from=$&window_start to=$&t_end
 let iin_ua = abs(isrc_avg) * 1e6
 * a ring that never ran was shut down by nothing, so the figure is made to miss the row
 if (run_max - run_min) < 0.03

@@ -191,3 +191,9 @@ With the faster power-good, the early bench at ff_hot read 0.97 mV and missed ea
 run on a clean clone). The ring had started, the rail had tripped pgood within a microsecond of the
 300 mV step, and the sequencer, already out of reset, had raised done at 4.32 us and stopped the ring
 before the 4.4 to 4.5 us window. The bench now takes the largest swing between the step and 4.5 us.
+
+## Planted footer fault ran a live ring to the end
+With one footer device's gate on src, the ring is never shut down, and the off bench then ran the
+whole 24 us with a live ring, about 6 CPU minutes a corner, which made the planted faults the longest
+part of the sign-off run. The off bench now ends at 6 us when the ring still swings there, and reads
+its last half microsecond, which misses the row by over a hundred times.
