@@ -94,39 +94,63 @@ resistors, which raises the figure from 0.79 to 0.80 uA (bench noise at tt, with
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; no block is
-drawn yet, so no figure comes from an extracted layout. They were made by `make test` (the README's
-test command, through `.ci/run`) on a clean clone of commit f001f5b, whose whole `.ci/run` took
-25 minutes on 8 cores. "Worst" is the figure nearest its limit over the corners the row runs at.
-Rows that miss are on the pending list with their reasons.
+Every figure below is from the schematic, with junction areas and estimated wire loads. No block is
+drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges
+extracted stand on the schematic until the layouts exist (see `signoff/pending`). The table is the
+one that `make test` (the README's test command, through `.ci/run`) wrote on a clean clone of commit
+be957a1 with an empty HOME. That whole `.ci/run` took 21.6 minutes on 8 cores (1035 s for the rows,
+224 s for the planted faults) and ended SIGNOFF PASS. "Worst" is the figure nearest its limit over the
+corners and samples that the row runs at.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sustained oscillation from a 120 mV source, differential peak-to-peak swing at the end of the run | at least 30 | 1.5094 | mV | ff_hot vsrc=0.12 | 1.5094 | 455.01 | missed on the schematic |
-| Auxiliary rail reaches 0.8 V after a 150 mV source step | at most 8 | 10 | us | ff_hot vsrc=0.15 | 2.925 | 10 | missed on the schematic |
-| Source power from 150 mV during start-up | at most 0.6 | 0.07335 | mW | tt vsrc=0.15 | 0.07335 | 0.07335 | met on the schematic |
-| Start-up from an 80 mV source | at least 30 | 2.9615 | mV | tt vsrc=0.08 | 2.9615 | 2.9615 | missed on the schematic (stretch) |
-| Measured minimum supply for sustained oscillation less the start-up budget | no limit | 25.7 | mV | tt | 17.319 | 66.498 | measured on the schematic (stretch) |
-| Power-good rising trip point, untrimmed | at least 0.55, at most 0.75 | 0.69305 | V | ss_cold | 0.61182 | 0.69305 | met on the schematic |
-| Power-good rising trip point under mismatch, untrimmed | at least 0.55, at most 0.75 | 0.71005 | V | ss_cold sample 15 | 0.59605 | 0.71005 | met on the schematic |
-| Highest power-good output while a fast auxiliary ramp is below 0.5 V | at most 0.15 | 0.085066 | V | ff_hot | 0.016488 | 0.085066 | met on the schematic |
-| Input current magnitude after shut-down from 300 mV at 70 C, auxiliary rail held at 1.0 V | at most 5 | 0.20186 | uA | ff_hot temp=70 vsrc=0.3 | 0.079063 | 0.20186 | met on the schematic |
-| Source step to oscillator shut-down, whole macro with its sequencer | at most 12 | 6.7982 | us | tt | 6.7982 | 6.7982 | met on the schematic |
-| Ring swing after hand-over, whole macro with its sequencer, from each corner's source | at most 1 | 0.0096561 | mV | ff_hot | 0.0055522 | 0.0096561 | met on the schematic |
-| Model auxiliary rise time against the transistors | at most 20 | 6.446 | % | tt | 6.446 | 6.446 | met on the schematic |
+| Sustained oscillation from a 120 mV source, differential peak-to-peak swing at the end of the run | at least 30 | 329.43 | mV | ff_hot vsrc=0.12 | 329.43 | 446.26 | met on the schematic |
+| Auxiliary rail reaches 0.8 V after a 150 mV source step | at most 8 | 6.5366 | us | ss_cold vsrc=0.15 | 3.237 | 6.5366 | met on the schematic |
+| Source power from 150 mV during start-up | at most 0.6 | 0.066058 | mW | tt vsrc=0.15 | 0.066058 | 0.066058 | met on the schematic |
+| Start-up from an 80 mV source | at least 30 | 138.18 | mV | tt vsrc=0.08 | 138.18 | 138.18 | met on the schematic (stretch) |
+| Measured minimum supply for sustained oscillation less the start-up budget | no limit | 5.499 | mV | tt | 2.9194 | 6.6996 | measured on the schematic (stretch) |
+| Power-good rising trip point, untrimmed | at least 0.55, at most 0.75 | 0.60506 | V | ff_hot | 0.60506 | 0.66753 | met on the schematic |
+| Power-good rising trip point under mismatch, untrimmed | at least 0.55, at most 0.75 | 0.57744 | V | ff_hot sample 12 | 0.57744 | 0.70774 | met on the schematic |
+| Highest power-good output while a fast auxiliary ramp is below 0.5 V | at most 0.15 | 0.067032 | V | ff_hot | 0.021018 | 0.067032 | met on the schematic |
+| Input current magnitude after shut-down from 300 mV at 70 C, auxiliary rail held at 1.0 V | at most 5 | 0.2016 | uA | ff_hot temp=70 vsrc=0.3 | 0.095746 | 0.2016 | met on the schematic |
+| Source step to oscillator shut-down, whole macro with its sequencer | at most 12 | 5.2132 | us | tt | 5.2132 | 5.2132 | met on the schematic |
+| Ring swing after hand-over, whole macro with its sequencer, from each corner's source | at most 1 | 0.0034325 | mV | ss_cold | 1.4143e-05 | 0.0034325 | met on the schematic |
+| Model auxiliary rise time against the transistors | at most 20 | 11.18 | % | tt | 11.18 | 11.18 | met on the schematic |
 | Sequencer self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow library corner with a 5% derate | at least 0 | 3.802 | ns | tt | 3.802 | 3.802 | met |
 | Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.2107 | ns | tt | 0.2107 | 0.2107 | met |
 | Detailed-routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Start-up gain gms/gmd over the minimum of equation (4) of the reference paper, at the drawn size, from 120 mV less its drops | at least 1.2 | 1.0642 |  | ff_hot vsrc=0.12 | 1.0642 | 2.316 | missed on the schematic |
-| Highest pg18 with vdd18 and rst_n up and the source still absent | at most 0.18 | 0.0043638 | V | tt | 0.0037765 | 0.0043638 | met on the schematic |
-| Ring swing 1.5 us after a source step that follows the chip supply and reset | at least 30 | 418.42 | mV | ss_cold | 418.42 | 1196.4 | met on the schematic |
+| Real part of the admittance between the antiphase drains where its imaginary part crosses zero, analog core at its operating point from 120 mV | at most -0.3 | -0.61265 | mS | ff_hot vsrc=0.12 | -0.85757 | -0.61265 | met on the schematic |
+| Start-up conductance from 120 mV under mismatch | at most 0 | -0.60109 | mS | ff_hot vsrc=0.12 sample 19 | -0.62718 | -0.60109 | met on the schematic |
+| Gate bias common mode within 10% of its final level after a source step | at most 0.5 | 0.26 | us | tt vsrc=0.12 | 0.26 | 0.26 | met on the schematic |
+| Auxiliary rail level at which en rises on the start-up ramp from a 150 mV source | at most 0.75 | 0.72184 | V | ss_cold vsrc=0.15 | 0.67003 | 0.72184 | met on the schematic |
+| Power-good falling level on a slow auxiliary ramp down | at least 0.3 | 0.49699 | V | tt | 0.49699 | 0.52747 | met on the schematic |
+| Power-good rising trip less its falling level | at least 50 | 83.132 | mV | ff_hot | 83.132 | 140.05 | met on the schematic |
+| Power-good rising trip less its falling level under mismatch | at least 50 | 63.243 | mV | ff_hot sample 13 | 63.243 | 159.07 | met on the schematic |
+| Pump current into the auxiliary rail held at 0.8 V, from a 150 mV source | at least 0.2 | 0.81004 | uA | ss_cold vsrc=0.15 | 0.81004 | 1.839 | met on the schematic |
+| Highest auxiliary rail from a 300 mV source with the converter absent | at most 1.98 | 1.7487 | V | ss_cold vsrc=0.3 | 1.6748 | 1.7487 | met on the schematic |
+| Rail clamp current with the auxiliary rail held at 1.0 V | at most 10 | 0.65959 | nA | ff_hot | 0.003013 | 0.65959 | met on the schematic |
+| Start-up gain gms/gmd over the minimum of equation (4) of the reference paper, at the drawn size and gate bias with the coupling ratio, the inductor, pump and bias loads, from 120 mV less its drops | at least 1.2 | 1.2095 |  | ff_hot vsrc=0.12 | 1.2095 | 1.7457 | met on the schematic |
+| Highest pg18 with vdd18 and rst_n up and the source still absent | at most 0.18 | 0.003429 | V | ff_hot | 0.0031437 | 0.003429 | met on the schematic |
+| Largest ring swing in the 1.5 us after a source step that follows the chip supply and reset | at least 30 | 417.69 | mV | ss_cold | 417.69 | 1351.5 | met on the schematic |
 | Level-shifter output with vdd18 up and no auxiliary rail, block alone | at most 0.2 | 4.2418e-05 | V | ff_hot | 4.5652e-08 | 4.2418e-05 | met on the schematic |
-| Ring swing after the logic supply collapses with the footer gate pumped below ground | at least 30 | 306.49 | mV | ss_cold | 306.49 | 306.49 | met on the schematic |
-| Footer gate after shut-down | at least -2.5, at most -0.6 | -1.1237 | V | ss_cold temp=70 vsrc=0.3 | -1.9168 | -1.1237 | met on the schematic |
-| Input current after shut-down with clk at its 1 MHz minimum (phi at 500 kHz), from 300 mV at 70 C | at most 5 | 0.13468 | uA | ss_cold temp=70 tphi=2e-06 vsrc=0.3 | 0.09728 | 0.13468 | met on the schematic |
+| Ring swing after the logic supply collapses with the footer gate pumped below ground | at least 30 | 221.95 | mV | ss_cold | 221.95 | 221.95 | met on the schematic |
+| Footer gate after shut-down | at least -2.5, at most -0.6 | -1.1232 | V | ss_cold temp=70 vsrc=0.3 | -1.9173 | -1.1232 | met on the schematic |
+| Input current after shut-down with clk at its 1 MHz minimum (phi at 500 kHz), from 300 mV at 70 C | at most 5 | 0.30998 | uA | ss_cold temp=70 tphi=2e-06 vsrc=0.3 | 0.11976 | 0.30998 | met on the schematic |
 
+The long benches print their own CPU time. In that run they took:
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|
+| macro | 277 | 824 | 207 |
+| rail | 268 | 264 | 260 |
+| rise | 116 | 230 | 128 |
+| off, 70 C | 156 | 156 | 172 |
+| early | 122 | 113 | 156 |
+| osc, 120 mV | 103 | 104 | 107 |
+| vddmin (simulations) | 126 | 137 | 121 |
+| model (simulations) | 261 | | |
 
 ## Use
 
