@@ -167,7 +167,7 @@ module wickstart_model #(
 
     // POWER-GOOD
     // The mirror lags the rail on the way up, and both the rail and its lagging copy must pass the
-    // trip. Once high, the keeper holds the output down to the fall level.
+    // trip. Once high, the hold branches keep the output up down to the fall level.
     sensed = sensed + (vaux - sensed) * (1.0 - $exp(-dt / lag_time));
     if (!pg && sensed > trip && vaux > trip)
       pg = 1'b1;

@@ -32,7 +32,7 @@ xrg4 g4 vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
 * REPLICA
 * two stacked diode-connected natives at the ring's L follow its threshold: vb sits about 65, 40
 * and 25 mV above src at ss_cold, tt and ff_hot, where one diode alone left ff_hot near triode
-* fed from the four drains through 15 kOhm each, about 15 uA from 120 mV
+* fed from the four drains through 15 kOhm each, 13 to 21 uA from 120 mV at the startup bench's operating points
 xrf1 d1 vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
 xrf2 d2 vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
 xrf3 d3 vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
