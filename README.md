@@ -98,9 +98,11 @@ Every figure below is from the schematic, with junction areas and estimated wire
 drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges
 extracted stand on the schematic until the layouts exist (see `signoff/pending`). The table is the
 one that `make test` (the README's test command, through `.ci/run`) wrote on a clean clone of commit
-be957a1 with an empty HOME. That whole `.ci/run` took 21.6 minutes on 8 cores (1035 s for the rows,
-224 s for the planted faults) and ended SIGNOFF PASS. "Worst" is the figure nearest its limit over the
-corners and samples that the row runs at.
+7db89c3 with an empty HOME. That whole `.ci/run` took 23.6 minutes on 8 cores (1154 s for the rows,
+227 s for the planted faults) and ended SIGNOFF PASS. The same run on be957a1, before a change of
+comments, the macro run limit and the regenerated stored model parameters, gave the same table in
+21.6 minutes. "Worst" is the figure nearest its limit over the corners and samples that the row runs
+at.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,14 +145,14 @@ The long benches print their own CPU time. In that run they took:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| macro | 277 | 824 | 207 |
-| rail | 268 | 264 | 260 |
-| rise | 116 | 230 | 128 |
-| off, 70 C | 156 | 156 | 172 |
-| early | 122 | 113 | 156 |
-| osc, 120 mV | 103 | 104 | 107 |
-| vddmin (simulations) | 126 | 137 | 121 |
-| model (simulations) | 261 | | |
+| macro | 337 | 924 | 275 |
+| rail | 262 | 256 | 258 |
+| rise | 115 | 242 | 129 |
+| off, 70 C | 163 | 166 | 183 |
+| early | 150 | 142 | 143 |
+| osc, 120 mV | 107 | 103 | 107 |
+| vddmin (simulations) | 132 | 148 | 136 |
+| model (simulations) | 271 | | |
 
 ## Use
 
