@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: macro
 
-build: seq
+build: seq layout
 
 # WHOLE MACRO AT TT
 macro: build
@@ -49,3 +49,4 @@ clean:
 
 include mk/seq.mk
 include mk/crossings.mk
+include mk/layout.mk

@@ -1,0 +1,16 @@
+# DRAWN BLOCKS
+# Each layout/NAME.tcl runs in its own folder under build/layout and writes NAME.gds there.
+# Magic keeps going at its prompt after a script error, so stdin is closed and the GDS is checked.
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+.PHONY: layout
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+		< /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "$< wrote no $*.gds" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
