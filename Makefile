@@ -50,3 +50,4 @@ clean:
 include mk/seq.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/datasheet.mk

@@ -41,17 +41,11 @@ itr 0 xdut.xcore.d13 trrandom(2 0.4n 0 0.80u 0)
 benv 0 env i = abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) > v(env) ? (abs(v(xdut.xcore.d13) - v(xdut.xcore.d24)) - v(env)) * 1e-3 : -v(env) / 50k
 cenv env 0 1p
 
-* STEP PACER
-* Idle until the 1 ns step limit is lifted for the quiet end of the run, where its corners every
-* 10 ns bound the step.
-vpace pace 0 pulse(0 1 1 10n 10n 0 20n)
-rpace pace 0 1meg
-
 * KLU: the sequencer's 467 transistors make this the largest matrix of the project, 1.5 times faster
 .option klu
 
 .control
-save v(on) v(en) v(done) v(env) v(xdut.xcore.d13) v(xdut.xcore.d24) v(xdut.xcore.vg) i(vsrc)
+save v(on) v(en) v(done) v(env) v(xdut.xcore.d13) v(xdut.xcore.d24) v(xdut.xcore.vg) i(vsrc) v(vaux) v(vdd18)
 let t_stop = 26u
 let t_last = 0
 
@@ -97,13 +91,12 @@ if t_last < t_stop
 end
 let t_last = time[length(time) - 1]
 
-* SLOW CLOCK AND LONG STEPS
-* The first slow edge comes 0.5 us after the switch, with the clock low until then. Trapezoidal
-* integration keeps a growing mode growing at any step, so a ring that restarts is still seen.
+* SLOW CLOCK
+* The first slow edge comes 0.5 us after the switch, with the clock low until then. The 1 ns step
+* limit stays: with it lifted, the steps between slow edges grew to hundreds of ns and the
+* sequencer's flops lost their state (done fell at 16.5 us at tt).
 let t_first = t_last + 0.5u
 alter @vck[pulse] = [ 0 1 $&t_first 100p 100p 499.9n 1u ]
-alter @vpace[pulse] = [ 0 1 $&t_last 10n 10n 0 20n ]
-set nostepsizelimit
 delete all
 if t_last < t_stop
   resume
@@ -146,6 +139,12 @@ meas tran vg_end_v find v(xdut.xcore.vg) at=25.999u
 * one whole phi period of the slow clock
 meas tran iin_end avg i(vsrc) from=24u to=26u
 let iin_end_ua = abs(iin_end) * 1e6
+
+* DATASHEET WAVEFORMS
+* the start-up plot of the datasheet reads this file from the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata macro_wave.txt v(vaux) v(en) v(vdd18) v(done) v(xdut.xcore.vg) v(env)
 
 * CPU TIME
 * the process's own user and system time, which Linux counts in 10 ms ticks

@@ -197,3 +197,11 @@ With one footer device's gate on src, the ring is never shut down, and the off b
 whole 24 us with a live ring, about 6 CPU minutes a corner, which made the planted faults the longest
 part of the sign-off run. The off bench now ends at 6 us when the ring still swings there, and reads
 its last half microsecond, which misses the row by over a hundred times.
+
+## Sequencer state lost in the macro bench's quiet tail
+The macro bench lifted its 1 ns step limit once the ring had stopped, and a pulse source meant to hold
+the steps near 10 ns did not bound them. The steps between the 1 MHz clock edges then grew to hundreds
+of nanoseconds, phi and phib toggled while the clock was low, and done fell at 16.5 us at tt, which no
+row read (macro bench at tt, waveform written for the datasheet). With the limit kept to the end,
+done stays high to 26 us and the bench costs 344 instead of 275 CPU seconds at tt. The step limit now
+stays, and the pulse source is gone.
