@@ -5,13 +5,15 @@
 * inner diodes 12 um: their zero-bias conductance loads the ring drains, which sets the width at ff_hot
 * the end devices carry the whole rail current with no pump swing behind them, so they are 48 um
 * first device gated by vg, so it cuts the way back from vaux to vin once vg is negative
-xm0 vin vg n1 vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=13.9 as=13.9 pd=2.32 ps=26.3
-xm1 n1 n1 n2 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm2 n2 n2 n3 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm3 n3 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm4 n4 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm5 n5 n5 n6 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=3.48 pd=1.16 ps=13.2
-xm6 n6 n6 vaux vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=13.9 as=13.9 pd=2.32 ps=26.3
+* w is the total of nf fingers, and the junction areas are those of the drawn 0.29 um strips
+xm0 vin vg n1 vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16
+xm1 n1 n1 n2 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xm2 n2 n2 n3 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xm3 n3 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xm4 n4 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+xm5 n5 n5 n6 vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58
+* n6 on the two inner strips of xm6 and vaux on its three outer strips, to keep the pump node light
+xm6 n6 n6 vaux vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.9 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * PUMP CAPACITORS
 * 0.4 pF a stage, split in two 0.2 pF halves on the two in-phase drains; bottom plate on the drain
@@ -29,15 +31,4 @@ xc5b n5 phia sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc6a n6 phib sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc6b n6 phib sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* WIRE LOAD
-* top-plate straps and diode junctions, about 15 fF a pump node
-cw1 n1 vss 15f
-cw2 n2 vss 15f
-cw3 n3 vss 15f
-cw4 n4 vss 15f
-cw5 n5 vss 15f
-cw6 n6 vss 15f
-* bottom plates on the drains see about 5% of the MIM to substrate
-cba phia vss 40f
-cbb phib vss 40f
 .ends dickson6
