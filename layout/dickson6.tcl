@@ -73,7 +73,7 @@ for {set k 1} {$k <= 6} {incr k} {
     select clear
 
     # top plates joined, and the node brought down to the device row
-    rect m4 [expr {$x - 0.9}] [expr {$y - 4.8}] [expr {$x + 0.9}] [expr {$y + 4.8}]
+    rect m4 [expr {$x - 0.9}] [expr {$y - 4.805}] [expr {$x + 0.9}] [expr {$y + 4.805}]
     set ty [track $k]
     set vy [expr {$ty + ($k % 2 ? 0.9 : -0.9)}]
     via via2 $x $ty 0.5 0.5
