@@ -19,6 +19,7 @@ rphb drive_b phib 19.65
 * 1 pF rather than the 20 pF of caux, so the rail settles within the run
 caux vaux 0 1p
 
+* vg on vin, as before hand-over
 xdut vin vin phia phib vaux 0 dickson6
 
 .control
