@@ -70,8 +70,9 @@ meas tran run_min min diff from=0.35u to=0.55u
 let swing_run_mv = (run_max - run_min) * 1e3
 
 * SHUT-DOWN
-* vg below -0.6 V keeps the footer under 0.5 uA at ff, 70 C and 0.3 V across it
-let vg_target = -0.6
+* vg below -0.65 V holds the drawn footer to 0.2 uA at ff, 70 C with 0.3 V across it (a DC sweep of the
+* extracted footer alone, run outside CI, gave 0.59 uA at -0.6 V)
+let vg_target = -0.65
 meas tran phi_first when v(pump_phi)=0.9 rise=1
 * a target not reached within the run reads as the run's end
 let vg_low = 24e-6

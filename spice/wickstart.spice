@@ -30,6 +30,15 @@ xpg vaux vss en pgood
 xls en vaux vdd18 vss pg18 lshift
 
 xneg phi phib vdd18 vss vg negpump
+
+* TOP-LEVEL WIRING
+* The drawn blocks carry their own extracted wiring, and the straps between them are estimated here:
+* each joined drain pair runs to two inductor pins and both pump phase straps, src is one wide strap
+* from the ring to the footer, and vg reaches the footer, the pump, rgate and negpump.
+cw13 d13 vss 60f
+cw24 d24 vss 60f
+cws src vss 20f
+cwg vg vss 30f
 .ends wickstart_core
 
 * MACRO
