@@ -4,6 +4,7 @@
 * L = 0.65 um keeps the devices in the upper nvt bin, clear of the depletion-mode bin below 0.6 um
 * 140 um a stage as four two-finger units of 17.5 um fingers, common centroid over two rows
 * (ABCD DCBA over DCBA ABCD) with shared 0.29 um source strips, drain strip inside each unit
+* the two-finger dummies at the row ends have every terminal on src and are left out here
 xm1a d1 g1 src vss sky130_fd_pr__nfet_03v3_nvt w=35 l=0.65 nf=2 ad=5.075 as=5.075 pd=35.58 ps=35.58
 xm1b d1 g1 src vss sky130_fd_pr__nfet_03v3_nvt w=35 l=0.65 nf=2 ad=5.075 as=5.075 pd=35.58 ps=35.58
 xm1c d1 g1 src vss sky130_fd_pr__nfet_03v3_nvt w=35 l=0.65 nf=2 ad=5.075 as=5.075 pd=35.58 ps=35.58
@@ -45,6 +46,7 @@ xc4d g4 d3 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * GATE BIAS
 * 15 kOhm against 4.7 pF: 70 ns common-mode constant, so the bias settles well inside 0.5 us
 * the resistors load each tank by about 0.07 mS, a fifth of the inductor loss
+* the array's two end dummies are shorted to vss and left out here
 xrg1 g1 vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2
 xrg2 g2 vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2
 xrg3 g3 vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2
