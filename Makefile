@@ -33,16 +33,24 @@ flow:
 	bash flow/run.sh
 
 # TESTS AND SIGN-OFF
-test: build pytest seq-check signoff
+# The unit tests and the drawn blocks' own configurations run beside the macro's sign-off, whose
+# slow-corner macro run is the longest path of the whole test.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+test: build
+	$(MAKE) --no-print-directory -j 4 --output-sync=target pytest seq-check $(SIGNOFF_RUNS)
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+signoff: $(SIGNOFF_RUNS)
+
+signoff-%: FORCE
+	@echo "== signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
+
+.PHONY: FORCE
+FORCE:
 
 clean:
 	rm -rf build

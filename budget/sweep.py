@@ -46,16 +46,23 @@ def stage_devices(setting):
     ports, lines = ring_subcircuit(setting)
     drains, source = ports[:4], ports[4]
     transistors = [words for words in lines if words[0][0].lower() == "x" and len(words) > 5 and "nfet_03v3_nvt" in words[5]]
+
+    # An extracted netlist names the channel ends in either order, and the junction areas go with them.
+    def stage_of(drain):
+        return [words for words in transistors if {words[1], words[3]} == {drain, source}]
+
     gates = []
     for drain in drains:
-        stage = [words for words in transistors if words[1] == drain and words[3] == source]
+        stage = stage_of(drain)
         if not stage or len({words[2] for words in stage}) != 1:
             raise BenchError(f"ring4 has no single-gate stage on {drain}")
         gates.append(stage[0][2])
-    first = [words for words in transistors if words[1] == drains[0] and words[3] == source]
-    devices = [" ".join(["{d}", "{g}", "{s}", "0", *words[5:]]) for words in first]
+    end = {drains[0]: "{d}", source: "{s}"}
+    devices = [" ".join([end[words[1]], "{g}", end[words[3]], "0", *words[5:]]) for words in stage_of(drains[0])]
+
+    # shorted dummies at the ends of the resistor row carry no current
     resistors = [" ".join(["{a}", "{b}", "0", *words[4:]]) for words in lines
-                 if words[0][0].lower() == "x" and len(words) > 4 and "res_xhigh_po" in words[4]]
+                 if words[0][0].lower() == "x" and len(words) > 4 and "res_xhigh_po" in words[4] and words[1] != words[2]]
     return Stage(devices, gates, resistors)
 
 

@@ -324,6 +324,16 @@ def test_stage_reader_takes_every_device_of_the_first_stage():
     assert [line.split()[-1] for line in stage.resistors] == ["l=2", "l=4"]
 
 
+def test_stage_reader_takes_an_extracted_ring():
+    stage = sweep.stage_devices(_Netlist(CASES / "ring4_extracted.spice"))
+    assert stage.gates == ["g1", "g2", "g3", "g4"]
+    # the first device has its drain junction as its second channel end, so its areas stay with d1
+    assert [line.split()[:4] for line in stage.devices] == [["{s}", "{g}", "{d}", "0"], ["{d}", "{g}", "{s}", "0"]]
+    assert [line.split()[7] for line in stage.devices] == ["as=5.1", "as=2.5"]
+    assert [line.split()[4] for line in stage.resistors] == ["l=2"] * 2
+    assert len(stage.resistors) == 2
+
+
 def test_stage_with_two_gates_fails():
     with pytest.raises(BenchError, match="single-gate stage on d2"):
         sweep.stage_devices(_Netlist(CASES / "ring4_split_gate.spice"))
