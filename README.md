@@ -56,9 +56,9 @@ overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, t
 
 | Block | Sizes | Reason |
 |---|---|---|
-| ring4 | two 70 um by 0.65 um natives a stage, 4.7 pF coupling, 15 kOhm gate and feed resistors, two 100 um replica diodes | gain at ff_hot with the pump attached, bias settling within 0.5 us |
-| dickson6 | 48 um end devices and 12 um inner diodes at L = 0.9 um, 0.4 pF a stage in two halves | zero-bias load at ff_hot against rise time at ss_cold |
-| footer | six 100 um by 0.5 um natives | under 10 mV drop at ff_hot with vg at 0.8 vin |
+| ring4 | 140 um by 0.65 um of native a stage as four 35 um units, 4.7 pF coupling as four 24 by 24 um MIM plates, 15 kOhm gate and feed resistors, two 100 um replica diodes | gain at ff_hot with the pump attached, bias settling within 0.5 us |
+| dickson6 | 48 um end devices and 12 um inner diodes at L = 0.9 um, 0.4 pF a stage in two 10 by 10 um halves | zero-bias load at ff_hot against rise time at ss_cold |
+| footer | six 100 um by 0.5 um natives of ten 10 um fingers | under 10 mV drop at ff_hot with vg at 0.8 vin |
 | rgate | 10 MOhm of res_xhigh_po, 6 pF to vin | off current and retry time, vg at 0.8 vin after a step |
 
 Start-up is mapped with the small-signal admittance between d13 and d24 at the core's operating point
@@ -166,7 +166,9 @@ regenerates the model's stored parameters at tt, `tests/cases/model_params_tt.tx
 sequencer's testbench reads.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice, Yosys,
-Icarus Verilog, Python 3 with numpy and pytest, GNU make, and the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog, Magic, Netgen and KLayout (which `signoff` runs for DRC and LVS), Python 3 with
+numpy, pytest and matplotlib, GNU make, and the SKY130 kit under `$PDK_ROOT`. The block pictures
+use the klayout module of `$PYTHON_EXE`.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list.
 
@@ -183,10 +185,11 @@ on the pending list.
 | sim/ | the ngspice runner shared by budget/ and model/ |
 | crossings/ | corners and script of `make crossings` |
 | flow/ | the sequencer's OpenROAD flow script, constraints and its figures |
-| mk/ | make fragments for the sequencer and the crossings |
+| layout/ | one Magic script a drawn block, placing the kit's device generators and wiring them |
+| mk/ | make fragments for the sequencer, the layouts, the crossings and the datasheet plots |
 | tests/ | pytest tests, sequencer testbenches, test inputs in tests/cases/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design failures and the crossed-corner figures |
+| doc/ | datasheet and its plots with their scripts, design review table, design failures and the crossed-corner figures |
 
 The reference for the start-up budget is "Analysis and Design of Ultra-Low-Voltage Inductive Ring
 Oscillators for Energy-Harvesting Applications" by M. B. Machado, M. C. Schneider and

@@ -205,3 +205,51 @@ of nanoseconds, phi and phib toggled while the clock was low, and done fell at 1
 row read (macro bench at tt, waveform written for the datasheet). With the limit kept to the end,
 done stays high to 26 us and the bench costs 344 instead of 275 CPU seconds at tt. The step limit now
 stays, and the pulse source is gone.
+
+## Antiphase coupling in the first ring layout
+The first ring4 routing ran d1 to d4 and g1 to g4 side by side through a Latin-square capacitor
+array, which put 633 fF between the two antiphase groups (d1, d3, g2, g4 against d2, d4, g1, g3).
+The ring alone then ran at 479 instead of 787 MHz, and its start-up conductance at ss_cold fell from
+-0.80 to -0.47 mS (bench ring4_startup, extracted). Each capacitor row now holds stages of one phase
+only, the device rows carry d1 d3, src, d2 d4 in that order, and the drain and gate columns are split
+into phase pairs 3 um apart. The coupling between the groups is 89 fF, and the ring alone gives
+-0.72 mS at 654 MHz.
+
+## Straps that stopped short in the ring layout
+The ties from the dummy gate bars to their source strips stopped 5 nm short, and the metal1 risers
+50 nm short of the resistor pads. LVS found four floating dummy gates and floating resistor ends.
+Every strap now overlaps the shape that it joins.
+
+## Generated cells placed on the wrong spot
+In the footer and pump scripts, each gencell call leaves its new cell as the edit cell, so the next
+placement failed ("Can't place a cell on an exact copy of itself"), and a box given with its corners
+reversed placed every pump cell wrongly without a DRC error. The scripts reload the block after each
+device and give every box from its lower-left corner. The pump error was found on a picture of the
+layout.
+
+## Pump via enclosure and wide-metal spacing
+The first pump layout had 248 DRC errors, because Magic's via boxes need their metals 0.06 um beyond
+them, and a top-plate bridge ending 5 nm short of the plate edge left a step within the wide-metal4
+spacing. A via procedure now paints both metals, and the bridge is flush with the plates.
+
+## Planted faults on drawn blocks
+The planted pump and footer faults patched only the schematics, which no bench simulates once a
+block is drawn. Both are now drawn in the layout and the schematic alike, so LVS still matches and
+the rows see them. The pump's capacitor on the wrong phase cannot be drawn without moving capacitors
+across rows, so its fault is now a reversed diode (the third inner diode strapped like the last
+device), and the footer fault takes the upper row's gates onto src.
+
+## Footer drop row at ss_cold
+The footer's own row forces the ff_hot ring current (0.715 mA, the source current of bench osc at
+ff_hot from 120 mV) through the drawn footer at every corner. At ss_cold that gives 10.68 mV against
+10 mV (bench footer_drop, extracted), although the ring draws only 0.234 mA there (3.1 mV, bench
+osc). A first estimate of the current, taken from an inductor drop averaged over a window that was
+not a whole number of cycles, gave 0.67 mA and would have passed at 9.99 mV. The row stays on the
+pending list with its figure.
+
+## Budget stage reader on an extracted ring
+The budget read ring4's first stage as the devices with d1 as their drain, which held for the
+schematic. Magic names the channel ends of a finger in either order, so half the fingers were lost
+and the shorted dummy resistors were counted as bias loads, and startup_gain read 0.85 at ff_hot.
+The reader now takes either order, keeps each finger's junction areas with its own terminal, and
+leaves out resistors with both ends on one net.
