@@ -45,9 +45,10 @@ pytest:
 
 signoff: $(SIGNOFF_RUNS)
 
+# The flow and the faults' builds run make themselves, so this make's job server is not passed on.
 signoff-%: FORCE
 	@echo "== signoff run signoff/$*.toml"
-	$(SIGNOFF) run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
 
 .PHONY: FORCE
 FORCE:

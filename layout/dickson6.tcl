@@ -97,7 +97,7 @@ for {set k 0} {$k <= 6} {incr k} {
     switch -- $k {
         0 { lassign {12 4 50 50} w fingers source_cover drain_cover }
         6 { lassign {12 4 100 50} w fingers source_cover drain_cover }
-        default { lassign {6 2 50 100} w fingers source_cover drain_cover }
+        default { lassign {5 2 50 100} w fingers source_cover drain_cover }
     }
     place xm$k $x 0 sky130::sky130_fd_pr__nfet_03v3_nvt xm$k w $w l 0.9 nf $fingers \
         viagb 100 viagt 100 viasrc $source_cover viadrn $drain_cover

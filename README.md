@@ -57,7 +57,7 @@ overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, t
 | Block | Sizes | Reason |
 |---|---|---|
 | ring4 | 140 um by 0.65 um of native a stage as four 35 um units, 4.7 pF coupling as four 24 by 24 um MIM plates, 15 kOhm gate and feed resistors, two 100 um replica diodes | gain at ff_hot with the pump attached, bias settling within 0.5 us |
-| dickson6 | 48 um end devices and 12 um inner diodes at L = 0.9 um, 0.4 pF a stage in two 10 by 10 um halves | zero-bias load at ff_hot against rise time at ss_cold |
+| dickson6 | 48 um end devices and 10 um inner diodes at L = 0.9 um, 0.4 pF a stage in two 10 by 10 um halves | zero-bias load at ff_hot against rise time at ss_cold |
 | footer | six 100 um by 0.5 um natives of ten 10 um fingers | under 10 mV drop at ff_hot with vg at 0.8 vin |
 | rgate | 10 MOhm of res_xhigh_po, 6 pF to vin | off current and retry time, vg at 0.8 vin after a step |
 

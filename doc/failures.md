@@ -253,3 +253,10 @@ schematic. Magic names the channel ends of a finger in either order, so half the
 and the shorted dummy resistors were counted as bias loads, and startup_gain read 0.85 at ff_hot.
 The reader now takes either order, keeps each finger's junction areas with its own terminal, and
 leaves out resistors with both ends on one net.
+
+## Start-up gain at ff_hot on the extracted layout
+With the drawn ring and pump, the budget's start-up gain at ff_hot fell from 1.216 on the schematic
+to 1.185, under its 1.2 margin (budget bench). The drawn drain wiring lowers f0 from 630 to
+544 MHz, and the inductor loss G_P rises with C_T. The inner pump diodes went from 12 to 10 um,
+which cuts the pump's zero-bias load at ff_hot from 0.555 to 0.515 mS and gives 1.205. The rise at
+ss_cold from 150 mV grows from 6.55 to 7.0 us (bench rise). 8 um diodes gave 1.229 but 7.7 us.
