@@ -24,7 +24,7 @@ MODEL_PARAMS_RUN := build/model-params
 .PHONY: model-params
 model-params: build
 	$(SIGNOFF) sim signoff/wickstart.toml model --corner tt --out $(MODEL_PARAMS_RUN)
-	{ echo "# written by make model-params, from the model bench at tt on the schematic"; \
+	{ echo "# written by make model-params, from the model bench at tt with the drawn blocks extracted"; \
 	  grep -v '^#' $(MODEL_PARAMS_RUN)/spec/model/tt/wickstart_model.params; } > $(MODEL_PARAMS_RUN)/stored.txt
 	mv $(MODEL_PARAMS_RUN)/stored.txt $(MODEL_PARAMS)
 

@@ -95,10 +95,11 @@ def frequency(time, signal, start, stop):
     return float((len(crossings) - 1) / (crossings[-1] - crossings[0]))
 
 
-def growth(env_time, env, reference, start, low=0.02, high=0.3):
+def growth(env_time, env, reference, start, low=0.01, high=0.3):
     """Rate and seed of the exponential start-up, fitted where the swing passes from low to high times reference.
 
-    The seed is the fitted swing at start, the moment the ring is first supplied.
+    The seed is the fitted swing at start, the moment the ring is first supplied. The fit starts at 1% of the
+    running swing, because a ring that grows threefold a half cycle passes from 2% to 30% in three samples.
     """
     over = np.nonzero(env >= high * reference)[0]
     if len(over) == 0:

@@ -38,6 +38,13 @@ def test_growth_tells_a_slower_start():
     assert rate == pytest.approx(200e6, rel=0.05)
 
 
+def test_growth_of_a_fast_start():
+    # 1.2 per ns at 560 MHz grows the swing about threefold a half cycle
+    time, drains = ring_waveform(rate=1.2e9, freq=560e6, stop=60e-9)
+    rate, _ = extract.growth(*extract.envelope(time, drains), 0.5, 10e-9)
+    assert rate == pytest.approx(1.2e9, rel=0.15)
+
+
 def test_growth_fails_on_a_ring_that_never_starts():
     time = np.arange(0, 100e-9, 20e-12)
     drains = 1e-3 * np.sin(2 * np.pi * 700e6 * time)
