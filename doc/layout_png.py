@@ -27,7 +27,7 @@ def render(gds, png, width):
         raise SystemExit(f"{gds}: no drawing layer to show")
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(str(png), width, min(height, 2 * width))
 

@@ -163,11 +163,11 @@ def plot_off_current(figures, path, source):
             axes.plot(temps, currents, "o-", label=f"{corner}, {vsrc * 1e3:.0f} mV")
     if not axes.lines:
         raise PlotError("the off-current sweep has no corner with two temperatures")
-    axes.set_yscale("log")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("input current after shut-down (uA)")
     axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
+    axes.grid(alpha=0.3)
     save(figure, path, source)
 
 

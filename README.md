@@ -20,6 +20,8 @@ drawing from the source.
                               +--> done
 ```
 
+The datasheet, with the macro's figures and plots, is `doc/datasheet.md`.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -52,7 +54,7 @@ budget bench), and biased through 15 kOhm of
 res_xhigh_po to an inner node vb. Two stacked diode-connected natives at the ring's L set vb above src
 and are fed from the four drains through 15 kOhm each. They follow the threshold, so the gate
 overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, tt and ff_hot from
-120 mV, bench startup). The bias settles within 0.26 us of a source step (bench osc).
+120 mV, bench startup). The bias settles within 0.26 to 0.31 us of a source step (bench osc).
 
 | Block | Sizes | Reason |
 |---|---|---|
@@ -63,24 +65,23 @@ overdrive holds across corners (vb sits 67, 41 and 23 mV above src at ss_cold, t
 
 Start-up is mapped with the small-signal admittance between d13 and d24 at the core's operating point
 (bench startup). Where its imaginary part crosses zero, a negative real part means that the ring grows.
-From 120 mV it is -0.61, -0.86 and -0.61 mS at ff_hot, tt and ss_cold, and 20 mismatch samples at
-ff_hot lie between -0.625 and -0.599 mS (signoff sim of bench startup on the design's schematic).
+From 120 mV it is -0.59, -0.83 and -0.58 mS at ff_hot, tt and ss_cold, and 20 mismatch samples at
+ff_hot lie between -0.602 and -0.578 mS (bench startup, extracted, in the run of the Results).
 The budget script (equations (4) and (6) of the reference paper) keeps the paper's V_G = V_D case as
 its reference and adds the drawn bias, where the coupling ratio (0.92 at ff_hot) scales gm and the
 inductor, pump and bias resistors load each drain.
 
 dickson6 takes its clock from the two antiphase drain pairs, with every pump capacitor split in
 halves over the two in-phase drains so that the four tanks stay equal. From 150 mV the rail reaches
-0.8 V in 3.2, 6.5 and 3.5 us at tt, ss_cold and ff_hot (bench rise). From 120 mV at ss_cold the pump
-is at its weakest. The rail is at 0.60 V after 10 us (bench rise run to 10 us at ss_cold from 120 mV,
-outside CI), and in the whole macro en rises at 19.6 us and the ring is off at 22.5 us (bench macro
-at ss_cold).
+0.8 V in 3.5, 7.0 and 3.5 us at tt, ss_cold and ff_hot (bench rise, extracted). From 120 mV at
+ss_cold the pump is at its weakest, and in the whole macro en rises at 22.0 us and the ring is off at
+24.8 us (bench macro at ss_cold, extracted).
 
 pgood compares the mirrored current of a standard-threshold device with a low-threshold stack, both
 gated by vaux, and needs no bias circuit to start. Once pg is high, extensions switch into both
 branches, so the same comparison releases pg at a defined level, 83 to 140 mV below the rising trip.
 The mirror is small, so en rises at vaux = 0.72 V on the real ramp at tt and ss_cold, where a slow
-ramp trips it at 0.63 and 0.67 V (benches rise and pgood). aclamp holds vaux at or below 1.78 V from
+ramp trips it at 0.63 and 0.67 V (benches rise and pgood). aclamp holds vaux at or below 1.75 V from
 a 300 mV source at every corner when the converter is absent, and draws at most 0.66 nA at 1.0 V
 (benches rail and clamp). It compares a stack of two diode-connected PMOS against a low-threshold
 NMOS held off, whose leakage tracks the stack's over process and temperature, and drives a small
@@ -90,80 +91,142 @@ Transient analysis in ngspice is noiseless, so every start-up bench injects a se
 at d13 of 0.80 uA rms with 0.4 ns steps, the ring's own equivalent noise current over 0 to 1.26 GHz
 (twice f0) from bench noise at tt. The kit's poly body is a voltage-dependent resistor, which .noise
 treats as silent. Bench noise therefore adds a thermal-noise stand-in for each of the eight ring
-resistors, which raises the figure from 0.79 to 0.80 uA (bench noise at tt, with and without them).
+resistors, which raises the figure from 0.79 to 0.80 uA (bench noise at tt, with and without them,
+on the schematic before the ring was drawn; the noise bench is not part of CI).
+
+## Layout
+
+ring4, dickson6 and the footer are drawn, each by a short Magic script in `layout/` that places the
+kit's device generators and wires them by hand. `make layout` writes their GDS and extracted
+netlists under `build/layout/`, none of which is committed.
+
+- ring4 has its four stages in two rows of two-finger units (17.5 um fingers at L = 0.65 um),
+  ABCD DCBA above DCBA ABCD, with a two-finger dummy on src at each row end. Every unit has the same
+  drain and gate strap. The sixteen 24 by 24 um coupling plates form a common-centroid 4 by 4 array
+  whose rows each hold stages of one phase, the eight 15 kOhm resistors form one row with a dummy at
+  each end, and the replica diodes sit in a third device row inside the same guard ring.
+- dickson6 has its phase A capacitors in an upper row and its phase B capacitors in a lower row,
+  shifted by half a stage, so the two phase plates are equal (18.8 fF to vss each). The seven
+  natives sit between the rows, each between the two pump nodes that it joins.
+- The footer has its six units in two rows of three, with the src bus between the rows, the vg
+  straps at both finger ends and a vss guard ring around the array.
+
+Each drawn block has its own configuration (`signoff/ring4.toml`, `signoff/dickson6.toml`,
+`signoff/footer.toml`) with one row on the block alone. There `signoff run` checks DRC in the
+kit's KLayout deck and in Magic, LVS against the block's schematic, and the row at tt, ss_cold and
+ff_hot on its own capacitance extraction. The macro's configuration simulates the same layouts from
+`make layout`'s flat capacitance extraction, in which `layout/merge_fingers.py` merges each device's
+parallel fingers into devices of at most 100 um, so the long benches run one instance a device
+rather than one a finger. signoff matches that netlist to the schematic as well.
+
+| Block | Area (um2) | Extracted wiring (fF) | Row of its own configuration | Limit | Worst |
+|---|---|---|---|---|---|
+| ring4 | 15396 | 1666.5 | start-up conductance of the ring alone from 120 mV | at most -0.3 mS | -0.722 mS at ss_cold |
+| dickson6 | 3054.8 | 215.3 | open-circuit output at the ring's weakest swing | at least 0.8 V | 0.813 V at tt |
+| footer | 823.6 | 225.5 | drop with the ff_hot ring current and vg at 0.8 of 120 mV | at most 10 mV | 10.68 mV at ss_cold, pending |
+
+The areas, wiring and worst figures are from the clean-clone run of the Results.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads. No block is
-drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges
-extracted stand on the schematic until the layouts exist (see `signoff/pending`). The table is the
-one that `make test` (the README's test command, through `.ci/run`) wrote on a clean clone of commit
-7db89c3 with an empty HOME. That whole `.ci/run` took 23.6 minutes on 8 cores (1154 s for the rows,
-227 s for the planted faults) and ended SIGNOFF PASS. The same run on be957a1, before a change of
-comments, the macro run limit and the regenerated stored model parameters, gave the same table in
-21.6 minutes. "Worst" is the figure nearest its limit over the corners and samples that the row runs
-at.
+The table is the one that `make test` (the README's test command, through `.ci/run`) wrote on a
+clean clone of commit 7c7b6c2 with an empty HOME. That whole `.ci/run` took 27.8 minutes on
+8 cores. The macro's configuration ended SIGNOFF PASS (1471 s for the rows, 177 s for the planted
+faults), ring4 and dickson6 ended SIGNOFF PASS, and the footer ended SIGNOFF OPEN because its own
+row stands on the pending list. "Worst" is the figure nearest its limit over the corners and
+samples that the row runs at.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Sustained oscillation from a 120 mV source, differential peak-to-peak swing at the end of the run | at least 30 | 329.43 | mV | ff_hot vsrc=0.12 | 329.43 | 446.26 | met on the schematic |
-| Auxiliary rail reaches 0.8 V after a 150 mV source step | at most 8 | 6.5366 | us | ss_cold vsrc=0.15 | 3.237 | 6.5366 | met on the schematic |
-| Source power from 150 mV during start-up | at most 0.6 | 0.066058 | mW | tt vsrc=0.15 | 0.066058 | 0.066058 | met on the schematic |
-| Start-up from an 80 mV source | at least 30 | 138.18 | mV | tt vsrc=0.08 | 138.18 | 138.18 | met on the schematic (stretch) |
-| Measured minimum supply for sustained oscillation less the start-up budget | no limit | 5.499 | mV | tt | 2.9194 | 6.6996 | measured on the schematic (stretch) |
-| Power-good rising trip point, untrimmed | at least 0.55, at most 0.75 | 0.60506 | V | ff_hot | 0.60506 | 0.66753 | met on the schematic |
-| Power-good rising trip point under mismatch, untrimmed | at least 0.55, at most 0.75 | 0.57744 | V | ff_hot sample 12 | 0.57744 | 0.70774 | met on the schematic |
-| Highest power-good output while a fast auxiliary ramp is below 0.5 V | at most 0.15 | 0.067032 | V | ff_hot | 0.021018 | 0.067032 | met on the schematic |
-| Input current magnitude after shut-down from 300 mV at 70 C, auxiliary rail held at 1.0 V | at most 5 | 0.2016 | uA | ff_hot temp=70 vsrc=0.3 | 0.095746 | 0.2016 | met on the schematic |
-| Source step to oscillator shut-down, whole macro with its sequencer | at most 12 | 5.2132 | us | tt | 5.2132 | 5.2132 | met on the schematic |
-| Ring swing after hand-over, whole macro with its sequencer, from each corner's source | at most 1 | 0.0034325 | mV | ss_cold | 1.4143e-05 | 0.0034325 | met on the schematic |
-| Model auxiliary rise time against the transistors | at most 20 | 11.18 | % | tt | 11.18 | 11.18 | met on the schematic |
-| Sequencer self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 3.802 | ns | tt | 3.802 | 3.802 | met |
-| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.2107 | ns | tt | 0.2107 | 0.2107 | met |
-| Detailed-routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Real part of the admittance between the antiphase drains where its imaginary part crosses zero, analog core at its operating point from 120 mV | at most -0.3 | -0.61265 | mS | ff_hot vsrc=0.12 | -0.85757 | -0.61265 | met on the schematic |
-| Start-up conductance from 120 mV under mismatch | at most 0 | -0.60109 | mS | ff_hot vsrc=0.12 sample 19 | -0.62718 | -0.60109 | met on the schematic |
-| Gate bias common mode within 10% of its final level after a source step | at most 0.5 | 0.26 | us | tt vsrc=0.12 | 0.26 | 0.26 | met on the schematic |
-| Auxiliary rail level at which en rises on the start-up ramp from a 150 mV source | at most 0.75 | 0.72184 | V | ss_cold vsrc=0.15 | 0.67003 | 0.72184 | met on the schematic |
-| Power-good falling level on a slow auxiliary ramp down | at least 0.3 | 0.49699 | V | tt | 0.49699 | 0.52747 | met on the schematic |
-| Power-good rising trip less its falling level | at least 50 | 83.132 | mV | ff_hot | 83.132 | 140.05 | met on the schematic |
-| Power-good rising trip less its falling level under mismatch | at least 50 | 63.243 | mV | ff_hot sample 13 | 63.243 | 159.07 | met on the schematic |
-| Pump current into the auxiliary rail held at 0.8 V, from a 150 mV source | at least 0.2 | 0.81004 | uA | ss_cold vsrc=0.15 | 0.81004 | 1.839 | met on the schematic |
-| Highest auxiliary rail from a 300 mV source with the converter absent | at most 1.98 | 1.7487 | V | ss_cold vsrc=0.3 | 1.6748 | 1.7487 | met on the schematic |
-| Rail clamp current with the auxiliary rail held at 1.0 V | at most 10 | 0.65959 | nA | ff_hot | 0.003013 | 0.65959 | met on the schematic |
-| Start-up gain gms/gmd over the minimum of equation (4) of the reference paper, at the drawn size and gate bias with the coupling ratio, the inductor, pump and bias loads, from 120 mV less its drops | at least 1.2 | 1.2095 |  | ff_hot vsrc=0.12 | 1.2095 | 1.7457 | met on the schematic |
-| Highest pg18 with vdd18 and rst_n up and the source still absent | at most 0.18 | 0.003429 | V | ff_hot | 0.0031437 | 0.003429 | met on the schematic |
-| Largest ring swing in the 1.5 us after a source step that follows the chip supply and reset | at least 30 | 417.69 | mV | ss_cold | 417.69 | 1351.5 | met on the schematic |
-| Level-shifter output with vdd18 up and no auxiliary rail, block alone | at most 0.2 | 4.2418e-05 | V | ff_hot | 4.5652e-08 | 4.2418e-05 | met on the schematic |
-| Ring swing after the logic supply collapses with the footer gate pumped below ground | at least 30 | 221.95 | mV | ss_cold | 221.95 | 221.95 | met on the schematic |
-| Footer gate after shut-down | at least -2.5, at most -0.6 | -1.1232 | V | ss_cold temp=70 vsrc=0.3 | -1.9173 | -1.1232 | met on the schematic |
-| Input current after shut-down with clk at its 1 MHz minimum (phi at 500 kHz), from 300 mV at 70 C | at most 5 | 0.30998 | uA | ss_cold temp=70 tphi=2e-06 vsrc=0.3 | 0.11976 | 0.30998 | met on the schematic |
+The Netlist column says what each figure was simulated on. "extracted" means that the bench holds
+ring4, dickson6 and the footer as their extracted layouts (capacitance only, fingers merged) and
+every other block as its schematic, with junction areas and estimated wire loads. "schematic"
+means that the bench holds no drawn block. "extracted alone" is the drawn block's own
+configuration on signoff's own extraction. signoff's Status reads "on the schematic" whenever any
+block of the bench is still a schematic, which in the macro's configuration is every row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Sustained oscillation from a 120 mV source, differential peak-to-peak swing at the end of the run | at least 30 | 322.67 | mV | ff_hot vsrc=0.12 | 322.67 | 439.38 | extracted | met on the schematic |
+| Auxiliary rail reaches 0.8 V after a 150 mV source step | at most 8 | 6.9959 | us | ss_cold vsrc=0.15 | 3.4482 | 6.9959 | extracted | met on the schematic |
+| Source power from 150 mV during start-up | at most 0.6 | 0.066992 | mW | tt vsrc=0.15 | 0.066992 | 0.066992 | extracted | met on the schematic |
+| Start-up from an 80 mV source | at least 30 | 125.68 | mV | tt vsrc=0.08 | 125.68 | 125.68 | extracted | met on the schematic (stretch) |
+| Measured minimum supply for sustained oscillation less the start-up budget | no limit | 4.9068 | mV | tt | 4.9068 | 7.4846 | extracted | measured on the schematic (stretch) |
+| Power-good rising trip point, untrimmed | at least 0.55, at most 0.75 | 0.60506 | V | ff_hot | 0.60506 | 0.66753 | schematic | met on the schematic |
+| Power-good rising trip point under mismatch, untrimmed | at least 0.55, at most 0.75 | 0.57744 | V | ff_hot sample 12 | 0.57744 | 0.70774 | schematic | met on the schematic |
+| Highest power-good output while a fast auxiliary ramp is below 0.5 V | at most 0.15 | 0.067032 | V | ff_hot | 0.021018 | 0.067032 | schematic | met on the schematic |
+| Input current magnitude after shut-down from 300 mV at 70 C, auxiliary rail held at 1.0 V | at most 5 | 0.20191 | uA | ff_hot temp=70 vsrc=0.3 | 0.095026 | 0.20191 | extracted | met on the schematic |
+| Source step to oscillator shut-down, whole macro with its sequencer | at most 12 | 5.3513 | us | tt | 5.3513 | 5.3513 | extracted | met on the schematic |
+| Ring swing after hand-over, whole macro with its sequencer, from each corner's source | at most 1 | 0.012859 | mV | ss_cold | 6.5394e-07 | 0.012859 | extracted | met on the schematic |
+| Model auxiliary rise time against the transistors | at most 20 | 13.93 | % | tt | 13.93 | 13.93 | extracted | met on the schematic |
+| Sequencer self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 3.802 | ns | tt | 3.802 | 3.802 | logic | met |
+| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.2107 | ns | tt | 0.2107 | 0.2107 | logic | met |
+| Detailed-routing violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | logic | met |
+| Real part of the admittance between the antiphase drains where its imaginary part crosses zero, analog core at its operating point from 120 mV | at most -0.3 | -0.58374 | mS | ss_cold vsrc=0.12 | -0.82977 | -0.58374 | extracted | met on the schematic |
+| Start-up conductance from 120 mV under mismatch | at most 0 | -0.57829 | mS | ff_hot vsrc=0.12 sample 16 | -0.60232 | -0.57829 | extracted | met on the schematic |
+| Gate bias common mode within 10% of its final level after a source step | at most 0.5 | 0.31 | us | tt vsrc=0.12 | 0.26 | 0.31 | extracted | met on the schematic |
+| Auxiliary rail level at which en rises on the start-up ramp from a 150 mV source | at most 0.75 | 0.71918 | V | ss_cold vsrc=0.15 | 0.66915 | 0.71918 | extracted | met on the schematic |
+| Power-good falling level on a slow auxiliary ramp down | at least 0.3 | 0.49699 | V | tt | 0.49699 | 0.52747 | schematic | met on the schematic |
+| Power-good rising trip less its falling level | at least 50 | 83.132 | mV | ff_hot | 83.132 | 140.05 | schematic | met on the schematic |
+| Power-good rising trip less its falling level under mismatch | at least 50 | 63.243 | mV | ff_hot sample 13 | 63.243 | 159.07 | schematic | met on the schematic |
+| Pump current into the auxiliary rail held at 0.8 V, from a 150 mV source | at least 0.2 | 0.76261 | uA | ss_cold vsrc=0.15 | 0.76261 | 1.7781 | extracted | met on the schematic |
+| Highest auxiliary rail from a 300 mV source with the converter absent | at most 1.98 | 1.7479 | V | ss_cold vsrc=0.3 | 1.6727 | 1.7479 | extracted | met on the schematic |
+| Rail clamp current with the auxiliary rail held at 1.0 V | at most 10 | 0.65959 | nA | ff_hot | 0.003013 | 0.65959 | schematic | met on the schematic |
+| Start-up gain gms/gmd over the minimum of equation (4) of the reference paper, at the drawn size and gate bias with the coupling ratio, the inductor, pump and bias loads, from 120 mV less its drops | at least 1.2 | 1.2053 |  | ff_hot vsrc=0.12 | 1.2053 | 1.7118 | extracted | met on the schematic |
+| Highest pg18 with vdd18 and rst_n up and the source still absent | at most 0.18 | 0.003429 | V | ff_hot | 0.0031437 | 0.003429 | extracted | met on the schematic |
+| Largest ring swing in the 1.5 us after a source step that follows the chip supply and reset | at least 30 | 410.07 | mV | ss_cold | 410.07 | 1349.3 | extracted | met on the schematic |
+| Level-shifter output with vdd18 up and no auxiliary rail, block alone | at most 0.2 | 4.2418e-05 | V | ff_hot | 4.5652e-08 | 4.2418e-05 | schematic | met on the schematic |
+| Ring swing after the logic supply collapses with the footer gate pumped below ground | at least 30 | 229.52 | mV | ss_cold | 229.52 | 229.52 | extracted | met on the schematic |
+| Footer gate after shut-down | at least -2.5, at most -0.65 | -1.1234 | V | ss_cold temp=70 vsrc=0.3 | -1.9171 | -1.1234 | extracted | met on the schematic |
+| Input current after shut-down with clk at its 1 MHz minimum (phi at 500 kHz), from 300 mV at 70 C | at most 5 | 0.31355 | uA | ss_cold temp=70 tphi=2e-06 vsrc=0.3 | 0.12067 | 0.31355 | extracted | met on the schematic |
+| Real part of the admittance between the joined antiphase drains where its imaginary part crosses zero, ring alone with its stage inductors from 120 mV | at most -0.3 | -0.72215 | mS | ss_cold vsrc=0.12 | -1.3614 | -0.72215 | ring4 extracted alone | met |
+| Open-circuit pump output with both phases at the ring's weakest drain swing | at least 0.8 | 0.8135 | V | tt | 0.8135 | 0.87863 | dickson6 extracted alone | met |
+| Footer drop with the ring's highest supply current and the gate at 0.8 of a 120 mV source | at most 10 | 10.682 | mV | ss_cold vsrc=0.12 | 5.9741 | 10.682 | footer extracted alone | missed |
+
+Four planted faults ran in that run, each a patch that signoff applies to a copy of the project.
+Each one turned its row from met to missed:
+
+| Patch | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| tests/faults/ring4_row_b_gates.patch (layout) | row b's gate vias take row a's stage order, so those units see their own drain's phase | ring4_startup_conductance (ring4's configuration) | +0.51 to +1.30 mS; LVS sees it too |
+| tests/faults/pump_diode_reversed.patch (circuit, drawn in both views) | the third inner pump diode is strapped on its source side | open_output (dickson6's configuration) | 0.565 to 0.654 V |
+| tests/faults/footer_gate_on_src.patch (circuit, drawn in both views) | the upper footer row's gates sit on src | off_current | 779 to 1057 uA |
+| tests/faults/debounce_no_restart.patch (logic) | a low pg no longer restarts the debounce count | seq_bench | 3 failures |
+
+The pump fault also moves the model's pump figures. In the model bench's pump run at tt, outside
+CI, the open-circuit output falls from 0.914 to 0.796 V and the output resistance rises from 67 to
+138 kOhm.
 
 The long benches print their own CPU time. In that run they took:
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| macro | 337 | 924 | 275 |
-| rail | 262 | 256 | 258 |
-| rise | 115 | 242 | 129 |
-| off, 70 C | 163 | 166 | 183 |
-| early | 150 | 142 | 143 |
-| osc, 120 mV | 107 | 103 | 107 |
-| vddmin (simulations) | 132 | 148 | 136 |
-| model (simulations) | 271 | | |
+| macro | 497 | 1171 | 470 |
+| rail | 317 | 311 | 328 |
+| rise | 160 | 308 | 161 |
+| off, 70 C | 197 | 199 | 224 |
+| early | 199 | 153 | 237 |
+| osc, 120 mV | 136 | 132 | 137 |
+| vddmin (simulations) | 157 | 190 | 177 |
+| model (simulations) | 334 | | |
+
+The macro run at ss_cold is the longest path of the whole test. It starts some 4.5 minutes into
+the macro's sign-off, behind the runs of the rows listed before it.
 
 ## Use
 
-`make` runs the whole macro at the typical corner. `make test` builds the sequencer netlist, runs the
-unit tests (pytest and the sequencer's own checks) and then `signoff run` on every configuration in
-`signoff/`. Rows that are not met yet are listed in `signoff/pending`, which CI prints.
+`make` runs the whole macro at the typical corner. `make test` builds the sequencer netlist and the
+drawn blocks' layouts, then runs the unit tests (pytest and the sequencer's own checks) and
+`signoff run` on every configuration in `signoff/`, side by side. Rows that are not met yet are
+listed in `signoff/pending`, which CI prints. `make layout` builds only the layouts and their
+extracted netlists.
 
-Two targets run outside CI. `make crossings` runs each block's shortest bench once at corners that
+Some targets run outside CI. `make crossings` runs each block's shortest bench once at corners that
 cross the conditions of ss_cold and ff_hot, and writes `doc/crossings.md`. `make model-params`
 regenerates the model's stored parameters at tt, `tests/cases/model_params_tt.txt`, which the
-sequencer's testbench reads.
+sequencer's testbench reads. `make datasheet-sweep` runs the off bench over temperature and source,
+and `make datasheet-plots` then draws the datasheet's plots in `doc/img/` from that sweep and from
+the folder of the macro's sign-off run (`DATASHEET_RUN`, by default `build/signoff/wickstart`).
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice, Yosys,
 Icarus Verilog, Magic, Netgen and KLayout (which `signoff` runs for DRC and LVS), Python 3 with

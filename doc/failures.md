@@ -260,3 +260,18 @@ to 1.185, under its 1.2 margin (budget bench). The drawn drain wiring lowers f0 
 544 MHz, and the inductor loss G_P rises with C_T. The inner pump diodes went from 12 to 10 um,
 which cuts the pump's zero-bias load at ff_hot from 0.555 to 0.515 mS and gives 1.205. The rise at
 ss_cold from 150 mV grows from 6.55 to 7.0 us (bench rise). 8 um diodes gave 1.229 but 7.7 us.
+
+## Model growth fit with three samples
+With the drawn ring, the swing at tt grows about threefold a half cycle, and the model bench found
+only three envelope samples between 2% and 30% of the running swing, so `make model-params` stopped
+with "fewer than four swing samples on the start-up slope". The fit now starts at 1% of the running
+swing, where the exponential start still stands well above the kick's floor, and finds four.
+
+## Sign-off time with the extracted layouts
+The first clean-clone run with the drawn blocks took 34.9 minutes. Each finger was one device in
+signoff's extraction, which made the long benches up to 60% slower, the flow failed because it
+inherited the parallel make's job server, and the footer and pump faults ran their rows two
+corners at a time after the rows had ended. The macro's configuration now simulates the
+merged-finger extraction of `make layout`, the flow runs without the job server, and the pump fault
+is judged on dickson6's own row. The next run took 27.8 minutes. The macro run at ss_cold is
+unchanged at about 1170 CPU seconds, because the sequencer's transistors dominate it.
