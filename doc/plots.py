@@ -115,6 +115,14 @@ def save(figure, path, source):
     plt.close(figure)
 
 
+def label(axes, ylabel, xlabel=None, legend="upper right", legend_columns=1):
+    if xlabel:
+        axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(loc=legend, ncol=legend_columns, fontsize=8)
+    axes.grid(alpha=0.3)
+
+
 def plot_startup(wave, path, source):
     time_us = wave["time"] * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
@@ -122,15 +130,10 @@ def plot_startup(wave, path, source):
     upper.plot(time_us, wave["v(en)"], label="en")
     upper.plot(time_us, wave["v(vdd18)"], label="vdd18")
     upper.plot(time_us, wave["v(done)"], label="done")
-    upper.set_ylabel("V")
-    upper.legend(loc="upper left", ncol=4, fontsize=8)
-    upper.grid(alpha=0.3)
+    label(upper, "V", legend="upper left", legend_columns=4)
     lower.plot(time_us, wave["v(env)"] * 1e3, label="ring swing envelope (mV)")
     lower.plot(time_us, wave["v(xdut.xcore.vg)"] * 1e3, label="footer gate vg (mV)")
-    lower.set_xlabel("time after the source step (us)")
-    lower.set_ylabel("mV")
-    lower.legend(loc="upper right", fontsize=8)
-    lower.grid(alpha=0.3)
+    label(lower, "mV", "time after the source step (us)")
     save(figure, path, source)
 
 
@@ -144,9 +147,7 @@ def plot_trip_spread(figures, path, source):
         axes.errorbar(position + 0.2, stats["mean"], yerr=3 * stats["sigma"], fmt="k_", capsize=4)
     axes.axhspan(0.55, 0.75, color="green", alpha=0.08, label="0.55 to 0.75 V")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.set_ylabel("rising trip (V)")
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(alpha=0.3)
+    label(axes, "rising trip (V)")
     save(figure, path, source)
 
 
@@ -164,10 +165,7 @@ def plot_off_current(figures, path, source):
     if not axes.lines:
         raise PlotError("the off-current sweep has no corner with two temperatures")
     axes.set_ylim(bottom=0)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("input current after shut-down (uA)")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+    label(axes, "input current after shut-down (uA)", "temperature (C)", legend="lower left")
     save(figure, path, source)
 
 
