@@ -133,8 +133,10 @@ The table is the one that `make test` (the README's test command, through `.ci/r
 clean clone of commit 7c7b6c2 with an empty HOME. That whole `.ci/run` took 27.8 minutes on
 8 cores. The macro's configuration ended SIGNOFF PASS (1471 s for the rows, 177 s for the planted
 faults), ring4 and dickson6 ended SIGNOFF PASS, and the footer ended SIGNOFF OPEN because its own
-row stands on the pending list. "Worst" is the figure nearest its limit over the corners and
-samples that the row runs at.
+row stands on the pending list. A second clean-clone run on 67ffc20, after changes to the documents
+and the plot scripts only, ended the same way in 25.4 minutes. Its figures lie within 0.3% of
+these, except the ring's residual swing after hand-over, which stays under 0.013 mV in both. "Worst" is the figure nearest its limit over the corners and samples
+that the row runs at.
 
 The Netlist column says what each figure was simulated on. "extracted" means that the bench holds
 ring4, dickson6 and the footer as their extracted layouts (capacitance only, fingers merged) and
