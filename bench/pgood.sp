@@ -1,4 +1,4 @@
-Power-good detector: rising trip, fall, hysteresis, start-up glitch, lag and quiescent current
+Power-good detector: rising trip, fall, hysteresis, start-up glitch, lag, quiescent current, and en on slow ramps
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/pgood.spice
@@ -7,11 +7,11 @@ Power-good detector: rising trip, fall, hysteresis, start-up glitch, lag and qui
 
 * SUPPLIES
 * vaux through the pump's order of source resistance onto the 20 pF reservoir, vdd18 up
-* within the first microsecond
+* within the first microsecond, or from the converter model once that is armed
 vs src 0 pwl(0 0 20u 0.55 420u 0.75 440u 0.85 450u 0.85 451u 0.8 490u 0.8)
 rs src vaux 1k
 caux vaux 0 20p
-vd dsrc 0 pwl(0 0 1u {vdd})
+bvd dsrc 0 v = v(arm) > 0.5 ? {vdd} * min(max(v(ramp) - 0.5, 0), 1) : {vdd} * min(time / 1u, 1)
 rd dsrc vdd18 10
 
 * DETECTOR AND ITS LOADS
@@ -23,6 +23,18 @@ xen pg 0 0 vaux vaux enb sky130_fd_sc_hd__inv_1
 xls pg vaux vdd18 0 pg18 lshift
 cw18 pg18 0 2f
 xff 0 pg18 vdd18 0 0 vdd18 vdd18 q sky130_fd_sc_hd__dfrtp_1
+
+* CONVERTER MODEL
+* The macro bench's converter, armed for the last run only. Once en passes half of vaux it draws
+* 1 uA from vaux for the 1.5 us that vdd18 takes to come up, then holds vaux at 1.0 V through
+* 1 kohm. Losing en restarts it from zero. The ramp's charge and discharge are weighed by on
+* rather than switched, because a detector whose pg sits at half of vaux otherwise stalls the run.
+varm arm 0 0
+bon on 0 v = v(arm) * (0.5 + 0.5 * tanh((v(pg) - 0.5 * v(vaux)) / 0.01)) * (0.5 + 0.5 * tanh((v(vaux) - 0.3) / 0.01))
+bramp 0 ramp i = v(on) * (v(ramp) < 3 ? 1e-6 : 0) - (1 - v(on)) * 1e-3 * v(ramp)
+cramp ramp 0 1p
+bstart vaux 0 i = v(on) * (v(ramp) < 1.5 ? 1e-6 : 0)
+bhold 0 vaux i = v(ramp) >= 1.5 ? (1.0 - v(vaux)) / 1k : 0
 
 .control
 * Every run starts from an unpowered macro (uic). The detector latches, so an operating point
@@ -88,5 +100,42 @@ if tran4.dyn_trip_fast_v > dyn_trip_slow_v
   let dyn_trip_v = tran4.dyn_trip_fast_v
 end
 print dyn_trip_v
+
+* SLOW RAMP UNDER THE START LOAD
+* The source rises from 0 V at 0.5 mV/us behind 200 kohm, the pump's output resistance at ff_hot,
+* so the converter's start load pulls the rail back by up to about 60 mV before the converter
+* takes over. The run starts from the operating point of the unpowered macro.
+alter varm dc = 1
+alter rs = 200k
+alter vs pwl = [ 0 0 1800u 0.9 ]
+tran 200n 1800u
+
+* en edges after its first rise, counted where vaux is above 0.3 V as the converter counts them.
+* A detector that never rises, or rises too late to be watched, prints no count.
+let live_gap = v(pg) - 0.5*v(vaux) - (v(vaux) le 0.3)
+let first_rise = 0
+meas tran first_rise when live_gap=0 rise=1
+let en_high = live_gap gt 0
+let points = length(en_high)
+let en_flips = floor(mean(abs(en_high[1,points-1] - en_high[0,points-2])) * (points - 1) + 0.5)
+if first_rise > 0
+  if first_rise < 1780e-6
+    let en_edges = en_flips - 1
+    print en_edges
+  end
+end
+
+* highest pg less half of vaux while the rail first rises to 0.5 V, from the first step after 0 V
+meas tran low_end when v(vaux)=0.5 rise=1
+let low_gap = (v(pg) - 0.5*v(vaux)) - 10*(time le 0) - 10*(time gt low_end)
+let low_hold_v = vecmax(low_gap)
+print low_hold_v
+
+* CPU TIME
+* the process's own user and system time, which Linux counts in 10 ms ticks
+let cpu_user = `cut -d " " -f 14 /proc/$$/stat`
+let cpu_system = `cut -d " " -f 15 /proc/$$/stat`
+let tran_cpu_s = (cpu_user + cpu_system) / 100
+print tran_cpu_s
 .endc
 .end
