@@ -5,7 +5,9 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 kit's model cards. They worked concrete cases through it and reported the faults below, each with
 its failing case. The plan was fixed before the circuits were written. A second reading added C1 and
 C2. The first cut missed start-up at ff_hot, and a second review of the changed plan, with a coupled-gate
-ring, added R11 to R17. Each row names the test or run that covers the case in this repository.
+ring, added R11 to R17. A third review, of the bottom of the input range and of the detector on
+slow ramps, added R18 to R23, of which R19, R20 and R22 are covered so far. Each row names the test
+or run that covers the case in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +138,34 @@ ring, added R11 to R17. Each row names the test or run that covers the case in t
        shortened, which lowers the level where pg rises on a 1.5 us RC ramp from 0.88 to 0.90 V to
        0.69 to 0.78 V (``dyn_trip_v`` of bench pgood).
      - Bench ``rise`` at every corner (row en_rise).
+   * - R19
+     - fatal
+     - On a slow rail fed through 200 kOhm with the converter's 1 uA start load switched by en, en
+       crossed half of vaux while still low, the load pulled the rail back, and en chattered more
+       than ten times at ff, 70 C. The hold extensions engaged over microseconds to tens of
+       microseconds, the reference side first.
+     - Each comparator side is a part that always conducts and a part that a switch at its drain
+       end takes out while pg is high, so the hold engages at once and only in its own direction.
+       A weak keeper on pgb holds the fall level at ff, 70 C.
+     - Bench ``pgood`` prints ``en_edges`` from a 0.5 mV/us source ramp behind 200 kOhm with the
+       converter model's start load (rows pg_single_rise at every corner and
+       pg_single_rise_mismatch in 20 samples at each).
+   * - R20
+     - serious
+     - A faster rail raises the level at which en rises, and a regenerative detector must keep the
+       speed of the landed one.
+     - The mirror is cut from 4 by 4 to 3 by 3 um and the output is an 8 um pull-up.
+     - Bench ``rise`` at every corner (row en_rise).
+   * - R22
+     - serious
+     - On a slow ramp at ff, 70 C, pg stood above half of vaux up to 0.29 V, because the
+       low-threshold output PMOS leaked about what its NMOS passed. The MOS hold capacitor acts
+       only on fast edges.
+     - A standard-threshold output PMOS at L = 0.25 um, which leaks at least 45 times less than
+       the NMOS at every corner. Below about 0.4 V the first inverter's standard NMOS cannot pull
+       pgb down, so pg is held low statically.
+     - Bench ``pgood`` prints ``low_hold_v`` on a slow ramp from 0 V (row pg_low_hold at every
+       corner), and the planted fault ``pgood_lvt_pullup.patch`` puts the leaky pull-up back.
    * - C1
      - serious
      - After vdd18 collapses, both bootstrapped switch gates are left kicked negative and tie vg to

@@ -153,7 +153,8 @@ waveform read outside CI). trip_v reads the first rise, so no row sees it, and n
 hand-over on such a slow ramp. On the start-up ramps of bench rise, en rises once. Two fixes failed. Opening the
 reference side one inverter later left the bounce in place and moved the trip to 0.604 V. Moving the
 extension above the stack removed it, but at ff_hot the trip fell to 0.560 V (0.550 V in one
-mismatch sample) and the hysteresis to 33 mV. Not fixed.
+mismatch sample) and the hysteresis to 33 mV. It was fixed later by the switched-branch detector
+(see the notes on en chatter below).
 
 ## Unclamped auxiliary rail
 From 300 mV with the converter absent, vaux reached 2.68 V at ff_hot and 2.34 V at ss_cold after
@@ -275,3 +276,67 @@ corners at a time after the rows had ended. The macro's configuration now simula
 merged-finger extraction of `make layout`, the flow runs without the job server, and the pump fault
 is judged on dickson6's own row. The next run took 27.8 minutes. The macro run at ss_cold is
 unchanged at about 1170 CPU seconds, because the sequencer's transistors dominate it.
+
+## en chatter under the converter's start load
+The pgood bench now feeds the rail through 200 kOhm from a source rising at 0.5 mV/us and switches
+the converter's 1 uA start load with en. On the detector with hold extensions, en changed 368 times
+after its first rise at ff_hot and twice at tt (this bench, run outside CI on that schematic).
+The extensions engage through nanoamperes, over microseconds on the reference side and tens of
+microseconds on the 352 um stack, so the hold first weakened the pull-up, and the start load
+pulled the rail back before the hysteresis was in place. Each side is
+now a part that always conducts beside a part that a switch at its drain end takes out while pg is
+high. The branch stops at once and the hold only ever helps, so en rises once at every corner and
+in every mismatch sample (row pg_single_rise).
+
+## pg above half of vaux on a low rail
+On a slow ramp from 0 V the same detector held pg 95 mV above half of vaux at ff_hot and 40 mV at
+tt (bench pgood, row pg_low_hold). Its low-threshold output PMOS at L = 0.5 um leaks about 9 nA at
+Vsg = 0 at ff, 70 C, against 1.4 nA that its NMOS passes with 0.2 V on its gate (DC sweeps of the
+kit's models). The pull-up is now a standard-threshold PMOS at L = 0.25 um, 8 um wide.
+
+## Hold ratio above the comparator's minimum
+The first switched-branch detector moved the current ratio by 3 in hold. The ratio of the mirrored
+reference current to the stack current is not monotonic in vaux. It falls to 0.41 near 0.4 V at tt
+and 0.5 at ff_hot and rises again below, so that hold never released at tt and ff_hot (DC sweep of
+the comparator alone), and pg fell only where the first inverter gave way. The hold now moves the
+ratio by about 1.6.
+
+## Slow standard-threshold output at ss, 0 C
+With a 6 um standard pull-up and the 4 by 4 um hold capacitor on pg, pg crawled from 0.31 to
+0.38 V in 1.8 us at ss_cold. When the converter model lifted vaux to 1.0 V, pg fell below half of
+vaux and en counted three edges. Without the capacitor, pg rose to 0.20 V on the 1 us start-up ramp
+at ss_cold (row pg_startup, at most 0.15 V). The pull-up is now 8 um wide and the capacitor 2 by
+2 um.
+
+## Trip spread with a strong first inverter
+The first switched-branch detectors used a strong first NMOS (0.84 by 1 um). Once the hold
+switches regenerate, the trip follows the comparator alone, so the ff_hot trip fell to 0.581 V and
+one mismatch sample to 0.551 V, while ss_cold stayed at 0.675 V (bench pgood). The weak NMOS of
+the landed detector (0.42 by 4 um) is back, because its low-threshold PMOS load makes x rise
+further at ff, 70 C before pgb falls, which lifts the ff_hot trip by about 15 mV. A keeper on pgb
+holds the fall level, which that inverter alone had lifted to 62 mV under the trip.
+
+## Mirror area against lag and mismatch
+The mirror gate falls by its own Vsg while vaux rises, so on a fast ramp its area sets most of the
+lag, and it also sets most of the trip's mismatch. On the 150 kOhm lag ramp at ss_cold, 4 by 4 um
+mirror devices put en 5 mV higher than 3 by 3 um ones, which in turn spread the trip with a sigma
+of 13 to 16 mV against 10 to 12 mV (20 mismatch samples at each corner). 2 by 2 um devices spread
+the ss_cold trip from 0.565 to 0.703 V. The mirror is now 3 by 3 um, and en rises at 0.738 V at
+ss_cold on the start-up ramp (bench rise). A native MOS capacitor from the mirror gate to ground,
+tried to pre-bias it on fast ramps, gained 1 mV at ss_cold and made ff_hot trip early on the fast
+lag ramps (0.607 V against 0.595 V on the slow ramp), so it was left out.
+
+## Converter model stalled the pgood bench
+With the planted low-threshold pull-up, pg sat close to half of vaux, the switched converter model
+turned its ramp on and off at every step, and one ff_hot run had not finished after 11 CPU minutes.
+The model now weighs the ramp's charge and discharge by its on signal, and the bench runs under a
+3 minute limit.
+
+## Detector trip at ss, 70 C
+The comparison of a standard-threshold reference against a low-threshold stack moves the trip by
+about -1.2 mV/K at ss. At the crossed corner ss_hot (ss, 70 C) one mismatch sample trips at
+0.553 V, 3 mV inside the 0.55 V limit, as on the landed detector (0.552 V). Raising the trips would
+take it from the en_rise limit at ss_cold (0.738 V against 0.75 V), and a stack of shorter pieces,
+a stronger first inverter or a larger mirror moved the two margins by less than 5 mV together
+(bench pgood, outside CI). Not mended; signoff/pending lists it.
+
