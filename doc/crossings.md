@@ -1,11 +1,13 @@
-Made by `make crossings` (`bash crossings/run.sh startup osc rise pump pgood lshift off clamp rail`) on commit 62a1340,
-in 16 min 5 s of wall time with 6 runs at a time.
+Made by `make crossings` (`bash crossings/run.sh BENCH...`). The last run,
+`bash crossings/run.sh pgood`, took 2 min 32 s of wall time with 3 runs at a time
+on commit ffedb4d. Each row names the commit that it ran on.
 
 # Crossed corners
 
 Each block's shortest bench runs once at corners that cross the conditions of ss_cold and
 ff_hot. signoff runs each bench and judges its rows at the crossed corner. The figures are
-from the schematic with junction areas and estimated wire loads.
+from the netlists that the configuration names at that commit: schematics with junction areas
+and estimated wire loads, and the drawn blocks' extractions once they have layout keys.
 
 | Corner | Process | Logic supply (V) | Temperature (C) | R and C | Source (V) |
 |---|---|---|---|---|---|
@@ -46,12 +48,12 @@ A row that sets its own source or temperature keeps it, and the Rows column show
 | pump | ss_high_supply | 62a1340 | 0 | pump_load, met on the schematic: 0.8100363 uA (at least 0.2) at ss_high_supply vsrc=0.15 | ss_high_supply vsrc=0.15: i_hold=8.1004e-07, swing_pp=0.6318, pump_ua_at_800mv=0.81004, swing_mv=631.8, tran_cpu_s=63.97 |
 | pump | ss_low_rc | 62a1340 | 0 | pump_load, met on the schematic: 0.6144037 uA (at least 0.2) at ss_low_rc vsrc=0.15 | ss_low_rc vsrc=0.15: i_hold=6.144e-07, swing_pp=0.62899, pump_ua_at_800mv=0.6144, swing_mv=628.99, tran_cpu_s=67.28 |
 | pump | ff_high_rc | 62a1340 | 0 | pump_load, met on the schematic: 2.105781 uA (at least 0.2) at ff_high_rc vsrc=0.15 | ff_high_rc vsrc=0.15: i_hold=2.1058e-06, swing_pp=0.57875, pump_ua_at_800mv=2.1058, swing_mv=578.75, tran_cpu_s=64.4 |
-| pgood | ss_hot | 62a1340 | 0 | pg_trip, met on the schematic: 0.5892272 V (at least 0.55, at most 0.75) at ss_hot<br>pg_trip_mismatch, met on the schematic: 0.5518999 V (at least 0.55, at most 0.75) at ss_hot sample 12<br> 20 values from 0.5519 to 0.62453<br>pg_startup, met on the schematic: 0.01875296 V (at most 0.15) at ss_hot<br>pg_fall, met on the schematic: 0.4335063 V (at least 0.3) at ss_hot<br>pg_hysteresis, met on the schematic: 155.7209 mV (at least 50) at ss_hot<br>pg_hysteresis_mismatch, met on the schematic: 116.8714 mV (at least 50) at ss_hot sample 9<br> 20 values from 116.87 to 165.02 | ss_hot: trip_at=0.58923, vaux_current=-9.0513e-08, trip_v=0.58923, iq_ua=0.090513, fall_at=0.43351, fall_v=0.43351, hysteresis_mv=155.72, half_at=5.2067e-07, glitch_max=0.018753, glitch_v=0.018753, open_at=6.6919e-07..1.3336e-06, dyn_fast_at=0.73703, dyn_trip_fast_v=0.73703, dyn_slow_at=0.69343, dyn_trip_slow_v=0.69343, dyn_trip_v=0.73703<br>ss_hot mismatch: trip_at=0.5519..0.62453(sigma 0.0234), vaux_current=-9.1099e-08..-8.9426e-08(sigma 4.18e-10), trip_v=0.5519..0.62453(sigma 0.0234), iq_ua=0.089426..0.091099(sigma 0.000418), fall_at=0.39499..0.4662(sigma 0.0163), fall_v=0.39499..0.4662(sigma 0.0163), hysteresis_mv=116.87..165.02(sigma 13.8), half_at=5.2065e-07..5.2069e-07(sigma 1.06e-11), glitch_max=0.017087..0.020103(sigma 0.000726), glitch_v=0.017087..0.020103(sigma 0.000726), open_at=6.6917e-07..1.3337e-06(sigma 3.36e-07), dyn_fast_at=0.73102..0.74383(sigma 0.00299), dyn_trip_fast_v=0.73102..0.74383(sigma 0.00299), dyn_slow_at=0.68622..0.70171(sigma 0.00352), dyn_trip_slow_v=0.68622..0.70171(sigma 0.00352), dyn_trip_v=0.73102..0.74383(sigma 0.00299) |
-| pgood | ff_cold | 62a1340 | 0 | pg_trip, met on the schematic: 0.6478773 V (at least 0.55, at most 0.75) at ff_cold<br>pg_trip_mismatch, met on the schematic: 0.609479 V (at least 0.55, at most 0.75) at ff_cold sample 12<br> 20 values from 0.60948 to 0.68551<br>pg_startup, met on the schematic: 0.02456593 V (at most 0.15) at ff_cold<br>pg_fall, met on the schematic: 0.5329706 V (at least 0.3) at ff_cold<br>pg_hysteresis, met on the schematic: 114.9067 mV (at least 50) at ff_cold<br>pg_hysteresis_mismatch, met on the schematic: 92.4846 mV (at least 50) at ff_cold sample 16<br> 20 values from 92.485 to 131.4 | ff_cold: trip_at=0.64788, vaux_current=-1.2882e-07, trip_v=0.64788, iq_ua=0.12882, fall_at=0.53297, fall_v=0.53297, hysteresis_mv=114.91, half_at=5.2074e-07, glitch_max=0.024566, glitch_v=0.024566, open_at=6.689e-07..1.333e-06, dyn_fast_at=0.72798, dyn_trip_fast_v=0.72798, dyn_slow_at=0.69166, dyn_trip_slow_v=0.69166, dyn_trip_v=0.72798<br>ff_cold mismatch: trip_at=0.60948..0.68551(sigma 0.0205), vaux_current=-1.2968e-07..-1.2722e-07(sigma 6.37e-10), trip_v=0.60948..0.68551(sigma 0.0205), iq_ua=0.12722..0.12968(sigma 0.000637), fall_at=0.50398..0.55596(sigma 0.0118), fall_v=0.50398..0.55596(sigma 0.0118), hysteresis_mv=92.485..131.4(sigma 11.2), half_at=5.207e-07..5.2077e-07(sigma 1.74e-11), glitch_max=0.021141..0.028431(sigma 0.00164), glitch_v=0.021141..0.028431(sigma 0.00164), open_at=6.6887e-07..1.333e-06(sigma 3.36e-07), dyn_fast_at=0.72013..0.73718(sigma 0.00384), dyn_trip_fast_v=0.72013..0.73718(sigma 0.00384), dyn_slow_at=0.68128..0.70395(sigma 0.00507), dyn_trip_slow_v=0.68128..0.70395(sigma 0.00507), dyn_trip_v=0.72013..0.73718(sigma 0.00384) |
-| pgood | ff_low_supply | 62a1340 | 0 | pg_trip, met on the schematic: 0.6050592 V (at least 0.55, at most 0.75) at ff_low_supply<br>pg_trip_mismatch, met on the schematic: 0.5774444 V (at least 0.55, at most 0.75) at ff_low_supply sample 12<br> 20 values from 0.57744 to 0.63628<br>pg_startup, met on the schematic: 0.06621569 V (at most 0.15) at ff_low_supply<br>pg_fall, met on the schematic: 0.5219274 V (at least 0.3) at ff_low_supply<br>pg_hysteresis, met on the schematic: 83.1318 mV (at least 50) at ff_low_supply<br>pg_hysteresis_mismatch, met on the schematic: 63.2431 mV (at least 50) at ff_low_supply sample 13<br> 20 values from 63.243 to 97.367 | ff_low_supply: trip_at=0.60506, vaux_current=-1.6155e-07, trip_v=0.60506, iq_ua=0.16155, fall_at=0.52193, fall_v=0.52193, hysteresis_mv=83.132, half_at=5.2086e-07, glitch_max=0.066216, glitch_v=0.066216, open_at=6.7009e-07..1.337e-06, dyn_fast_at=0.68782, dyn_trip_fast_v=0.68782, dyn_slow_at=0.64887, dyn_trip_slow_v=0.64887, dyn_trip_v=0.68782<br>ff_low_supply mismatch: trip_at=0.57744..0.63628(sigma 0.0153), vaux_current=-1.8231e-07..-1.5336e-07(sigma 7.5e-09), trip_v=0.57744..0.63628(sigma 0.0153), iq_ua=0.15336..0.18231(sigma 0.0075), fall_at=0.49594..0.54639(sigma 0.0122), fall_v=0.49594..0.54639(sigma 0.0122), hysteresis_mv=63.243..97.367(sigma 9.2), half_at=5.2085e-07..5.2088e-07(sigma 7.45e-12), glitch_max=0.03919..0.091193(sigma 0.0119), glitch_v=0.03919..0.091193(sigma 0.0119), open_at=6.6982e-07..1.3377e-06(sigma 3.38e-07), dyn_fast_at=0.67913..0.69745(sigma 0.00431), dyn_trip_fast_v=0.67913..0.69745(sigma 0.00431), dyn_slow_at=0.63812..0.66042(sigma 0.00518), dyn_trip_slow_v=0.63812..0.66042(sigma 0.00518), dyn_trip_v=0.67913..0.69745(sigma 0.00431) |
-| pgood | ss_high_supply | 62a1340 | 0 | pg_trip, met on the schematic: 0.6675329 V (at least 0.55, at most 0.75) at ss_high_supply<br>pg_trip_mismatch, met on the schematic: 0.7078028 V (at least 0.55, at most 0.75) at ss_high_supply sample 15<br> 20 values from 0.62318 to 0.7078<br>pg_startup, met on the schematic: 0.0242556 V (at most 0.15) at ss_high_supply<br>pg_fall, met on the schematic: 0.5274709 V (at least 0.3) at ss_high_supply<br>pg_hysteresis, met on the schematic: 140.062 mV (at least 50) at ss_high_supply<br>pg_hysteresis_mismatch, met on the schematic: 117.5555 mV (at least 50) at ss_high_supply sample 16<br> 20 values from 117.56 to 159.09 | ss_high_supply: trip_at=0.66753, vaux_current=-8.3315e-08, trip_v=0.66753, iq_ua=0.083315, fall_at=0.52747, fall_v=0.52747, hysteresis_mv=140.06, half_at=5.2055e-07, glitch_max=0.024256, glitch_v=0.024256, open_at=6.691e-07..1.3332e-06, dyn_fast_at=0.78078, dyn_trip_fast_v=0.78078, dyn_slow_at=0.74123, dyn_trip_slow_v=0.74123, dyn_trip_v=0.78078<br>ss_high_supply mismatch: trip_at=0.62318..0.7078(sigma 0.0228), vaux_current=-8.3899e-08..-8.2208e-08(sigma 4.08e-10), trip_v=0.62318..0.7078(sigma 0.0228), iq_ua=0.082208..0.083899(sigma 0.000408), fall_at=0.47936..0.55948(sigma 0.0184), fall_v=0.47936..0.55948(sigma 0.0184), hysteresis_mv=117.56..159.09(sigma 11.6), half_at=5.2055e-07..5.2056e-07(sigma 1.59e-12), glitch_max=0.02338..0.025018(sigma 0.000465), glitch_v=0.02338..0.025018(sigma 0.000465), open_at=6.6909e-07..1.3332e-06(sigma 3.36e-07), dyn_fast_at=0.77392..0.7883(sigma 0.00329), dyn_trip_fast_v=0.77392..0.7883(sigma 0.00329), dyn_slow_at=0.73243..0.75147(sigma 0.00419), dyn_trip_slow_v=0.73243..0.75147(sigma 0.00419), dyn_trip_v=0.77392..0.7883(sigma 0.00329) |
-| pgood | ss_low_rc | 62a1340 | 0 | pg_trip, met on the schematic: 0.6675117 V (at least 0.55, at most 0.75) at ss_low_rc<br>pg_trip_mismatch, met on the schematic: 0.7077822 V (at least 0.55, at most 0.75) at ss_low_rc sample 15<br> 20 values from 0.62319 to 0.70778<br>pg_startup, met on the schematic: 0.02269036 V (at most 0.15) at ss_low_rc<br>pg_fall, met on the schematic: 0.5274714 V (at least 0.3) at ss_low_rc<br>pg_hysteresis, met on the schematic: 140.0403 mV (at least 50) at ss_low_rc<br>pg_hysteresis_mismatch, met on the schematic: 117.5563 mV (at least 50) at ss_low_rc sample 16<br> 20 values from 117.56 to 159.09 | ss_low_rc: trip_at=0.66751, vaux_current=-8.3315e-08, trip_v=0.66751, iq_ua=0.083315, fall_at=0.52747, fall_v=0.52747, hysteresis_mv=140.04, half_at=5.2055e-07, glitch_max=0.02269, glitch_v=0.02269, open_at=6.691e-07..1.3332e-06, dyn_fast_at=0.78078, dyn_trip_fast_v=0.78078, dyn_slow_at=0.74123, dyn_trip_slow_v=0.74123, dyn_trip_v=0.78078<br>ss_low_rc mismatch: trip_at=0.62319..0.70778(sigma 0.0228), vaux_current=-8.3899e-08..-8.2208e-08(sigma 4.08e-10), trip_v=0.62319..0.70778(sigma 0.0228), iq_ua=0.082208..0.083899(sigma 0.000408), fall_at=0.47926..0.55948(sigma 0.0184), fall_v=0.47926..0.55948(sigma 0.0184), hysteresis_mv=117.56..159.09(sigma 11.5), half_at=5.2055e-07..5.2056e-07(sigma 1.59e-12), glitch_max=0.021876..0.023398(sigma 0.000432), glitch_v=0.021876..0.023398(sigma 0.000432), open_at=6.6909e-07..1.3332e-06(sigma 3.36e-07), dyn_fast_at=0.77392..0.7883(sigma 0.00329), dyn_trip_fast_v=0.77392..0.7883(sigma 0.00329), dyn_slow_at=0.73243..0.75147(sigma 0.00419), dyn_trip_slow_v=0.73243..0.75147(sigma 0.00419), dyn_trip_v=0.77392..0.7883(sigma 0.00329) |
-| pgood | ff_high_rc | 62a1340 | 0 | pg_trip, met on the schematic: 0.605059 V (at least 0.55, at most 0.75) at ff_high_rc<br>pg_trip_mismatch, met on the schematic: 0.5774442 V (at least 0.55, at most 0.75) at ff_high_rc sample 12<br> 20 values from 0.57744 to 0.63628<br>pg_startup, met on the schematic: 0.0670311 V (at most 0.15) at ff_high_rc<br>pg_fall, met on the schematic: 0.5219273 V (at least 0.3) at ff_high_rc<br>pg_hysteresis, met on the schematic: 83.1317 mV (at least 50) at ff_high_rc<br>pg_hysteresis_mismatch, met on the schematic: 63.2435 mV (at least 50) at ff_high_rc sample 13<br> 20 values from 63.243 to 97.367 | ff_high_rc: trip_at=0.60506, vaux_current=-1.6155e-07, trip_v=0.60506, iq_ua=0.16155, fall_at=0.52193, fall_v=0.52193, hysteresis_mv=83.132, half_at=5.2086e-07, glitch_max=0.067031, glitch_v=0.067031, open_at=6.7008e-07..1.337e-06, dyn_fast_at=0.68782, dyn_trip_fast_v=0.68782, dyn_slow_at=0.64887, dyn_trip_slow_v=0.64887, dyn_trip_v=0.68782<br>ff_high_rc mismatch: trip_at=0.57744..0.63628(sigma 0.0153), vaux_current=-1.8231e-07..-1.5336e-07(sigma 7.5e-09), trip_v=0.57744..0.63628(sigma 0.0153), iq_ua=0.15336..0.18231(sigma 0.0075), fall_at=0.49594..0.54639(sigma 0.0122), fall_v=0.49594..0.54639(sigma 0.0122), hysteresis_mv=63.243..97.367(sigma 9.17), half_at=5.2085e-07..5.2088e-07(sigma 7.46e-12), glitch_max=0.039974..0.09199(sigma 0.0119), glitch_v=0.039974..0.09199(sigma 0.0119), open_at=6.6982e-07..1.3377e-06(sigma 3.38e-07), dyn_fast_at=0.67913..0.69744(sigma 0.00431), dyn_trip_fast_v=0.67913..0.69744(sigma 0.00431), dyn_slow_at=0.63813..0.66042(sigma 0.00518), dyn_trip_slow_v=0.63813..0.66042(sigma 0.00518), dyn_trip_v=0.67913..0.69744(sigma 0.00431) |
+| pgood | ss_hot | ffedb4d | 0 | pg_trip, met on the schematic: 0.5795017 V (at least 0.55, at most 0.75) at ss_hot<br>pg_trip_mismatch, met on the schematic: 0.5526768 V (at least 0.55, at most 0.75) at ss_hot sample 12<br> 20 values from 0.55268 to 0.59184<br>pg_startup, met on the schematic: 0.08461283 V (at most 0.15) at ss_hot<br>pg_fall, met on the schematic: 0.3753503 V (at least 0.3) at ss_hot<br>pg_hysteresis, met on the schematic: 204.1514 mV (at least 50) at ss_hot<br>pg_hysteresis_mismatch, met on the schematic: 161.3504 mV (at least 50) at ss_hot sample 9<br> 20 values from 161.35 to 274.84<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_hot<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_hot sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.252945e-10 V (at most 0) at ss_hot<br>pg_quiescent, met on the schematic: 0.08220647 uA (at most 0.2) at ss_hot | ss_hot: trip_at=0.5795, vaux_current=-8.2206e-08, trip_v=0.5795, iq_ua=0.082206, fall_at=0.37535, fall_v=0.37535, hysteresis_mv=204.15, half_at=5.2036e-07, glitch_max=0.084613, glitch_v=0.084613, open_at=6.6053e-07..1.3162e-06, dyn_fast_at=0.73917, dyn_trip_fast_v=0.73917, dyn_slow_at=0.69965, dyn_trip_slow_v=0.69965, dyn_trip_v=0.73917, first_rise=0.0011897, en_edges=0, low_end=0.0010105, low_hold_v=-1.2529e-10, tran_cpu_s=8.12<br>ss_hot mismatch: trip_at=0.55268..0.59184(sigma 0.0156), vaux_current=-8.2875e-08..-8.1048e-08(sigma 4.97e-10), trip_v=0.55268..0.59184(sigma 0.0156), iq_ua=0.081048..0.082875(sigma 0.000497), fall_at=0.27915..0.43049(sigma 0.0422), fall_v=0.27915..0.43049(sigma 0.0422), hysteresis_mv=161.35..274.84(sigma 33.1), half_at=5.2036e-07..5.2036e-07(sigma 1.65e-12), glitch_max=0.082953..0.089053(sigma 0.00146), glitch_v=0.082953..0.089053(sigma 0.00146), open_at=6.6051e-07..1.3162e-06(sigma 3.32e-07), dyn_fast_at=0.73226..0.74324(sigma 0.00314), dyn_trip_fast_v=0.73226..0.74324(sigma 0.00314), dyn_slow_at=0.69104..0.70394(sigma 0.00387), dyn_trip_slow_v=0.69104..0.70394(sigma 0.00387), dyn_trip_v=0.73226..0.74324(sigma 0.00314), first_rise=0.0011196..0.0012195(sigma 3.14e-05), en_edges=0, low_end=0.0010102..0.0010111(sigma 2.88e-07), low_hold_v=-1.3606e-10..-1.0859e-10(sigma 9.06e-12), tran_cpu_s=7.93..41.86(sigma 8.14) |
+| pgood | ff_cold | ffedb4d | 0 | pg_trip, met on the schematic: 0.6391767 V (at least 0.55, at most 0.75) at ff_cold<br>pg_trip_mismatch, met on the schematic: 0.6162278 V (at least 0.55, at most 0.75) at ff_cold sample 12<br> 20 values from 0.61623 to 0.65042<br>pg_startup, met on the schematic: 0.09142392 V (at most 0.15) at ff_cold<br>pg_fall, met on the schematic: 0.5549378 V (at least 0.3) at ff_cold<br>pg_hysteresis, met on the schematic: 84.2389 mV (at least 50) at ff_cold<br>pg_hysteresis_mismatch, met on the schematic: 80.8224 mV (at least 50) at ff_cold sample 9<br> 20 values from 80.822 to 94.985<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_cold<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_cold sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.331853e-10 V (at most 0) at ff_cold<br>pg_quiescent, met on the schematic: 0.1270917 uA (at most 0.2) at ff_cold | ff_cold: trip_at=0.63918, vaux_current=-1.2709e-07, trip_v=0.63918, iq_ua=0.12709, fall_at=0.55494, fall_v=0.55494, hysteresis_mv=84.239, half_at=5.2038e-07, glitch_max=0.091424, glitch_v=0.091424, open_at=6.6019e-07..1.3155e-06, dyn_fast_at=0.749, dyn_trip_fast_v=0.749, dyn_slow_at=0.71199, dyn_trip_slow_v=0.71199, dyn_trip_v=0.749, first_rise=0.0013626, en_edges=0, low_end=0.0010088, low_hold_v=-1.3319e-10, tran_cpu_s=8.49<br>ff_cold mismatch: trip_at=0.61623..0.65042(sigma 0.0106), vaux_current=-1.2841e-07..-1.2528e-07(sigma 7.95e-10), trip_v=0.61623..0.65042(sigma 0.0106), iq_ua=0.12528..0.12841(sigma 0.000795), fall_at=0.52124..0.5696(sigma 0.0124), fall_v=0.52124..0.5696(sigma 0.0124), hysteresis_mv=80.822..94.985(sigma 4), half_at=5.2037e-07..5.2038e-07(sigma 2.83e-12), glitch_max=0.089788..0.094978(sigma 0.00116), glitch_v=0.089788..0.094978(sigma 0.00116), open_at=6.6018e-07..1.3155e-06(sigma 3.32e-07), dyn_fast_at=0.74119..0.75265(sigma 0.00335), dyn_trip_fast_v=0.74119..0.75265(sigma 0.00335), dyn_slow_at=0.70497..0.7159(sigma 0.00322), dyn_trip_slow_v=0.70497..0.7159(sigma 0.00322), dyn_trip_v=0.74119..0.75265(sigma 0.00335), first_rise=0.0012947..0.0013968(sigma 3.14e-05), en_edges=0, low_end=0.0010085..0.0010093(sigma 2.45e-07), low_hold_v=-1.3407e-10..-1.2061e-10(sigma 4.2e-12), tran_cpu_s=8.04..9.02(sigma 0.244) |
+| pgood | ff_low_supply | ffedb4d | 0 | pg_trip, met on the schematic: 0.5955145 V (at least 0.55, at most 0.75) at ff_low_supply<br>pg_trip_mismatch, met on the schematic: 0.5689624 V (at least 0.55, at most 0.75) at ff_low_supply sample 12<br> 20 values from 0.56896 to 0.60575<br>pg_startup, met on the schematic: 0.06285679 V (at most 0.15) at ff_low_supply<br>pg_fall, met on the schematic: 0.4770267 V (at least 0.3) at ff_low_supply<br>pg_hysteresis, met on the schematic: 118.4878 mV (at least 50) at ff_low_supply<br>pg_hysteresis_mismatch, met on the schematic: 106.8053 mV (at least 50) at ff_low_supply sample 19<br> 20 values from 106.81 to 142.23<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_low_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_low_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.253085e-10 V (at most 0) at ff_low_supply<br>pg_quiescent, met on the schematic: 0.1641574 uA (at most 0.2) at ff_low_supply | ff_low_supply: trip_at=0.59551, vaux_current=-1.6416e-07, trip_v=0.59551, iq_ua=0.16416, fall_at=0.47703, fall_v=0.47703, hysteresis_mv=118.49, half_at=5.2041e-07, glitch_max=0.062857, glitch_v=0.062857, open_at=6.6058e-07..1.3164e-06, dyn_fast_at=0.70272, dyn_trip_fast_v=0.70272, dyn_slow_at=0.66736, dyn_trip_slow_v=0.66736, dyn_trip_v=0.70272, first_rise=0.0012728, en_edges=0, low_end=0.001019, low_hold_v=-1.2531e-10, tran_cpu_s=9.07<br>ff_low_supply mismatch: trip_at=0.56896..0.60575(sigma 0.0105), vaux_current=-1.8823e-07..-1.5574e-07(sigma 7.56e-09), trip_v=0.56896..0.60575(sigma 0.0105), iq_ua=0.15574..0.18823(sigma 0.00756), fall_at=0.43838..0.49341(sigma 0.0169), fall_v=0.43838..0.49341(sigma 0.0169), hysteresis_mv=106.81..142.23(sigma 10.9), half_at=5.2041e-07..5.2042e-07(sigma 1.42e-12), glitch_max=0.061418..0.066197(sigma 0.00114), glitch_v=0.061418..0.066197(sigma 0.00114), open_at=6.6055e-07..1.3165e-06(sigma 3.32e-07), dyn_fast_at=0.69178..0.70826(sigma 0.00502), dyn_trip_fast_v=0.69178..0.70826(sigma 0.00502), dyn_slow_at=0.65687..0.6719(sigma 0.00438), dyn_trip_slow_v=0.65687..0.6719(sigma 0.00438), dyn_trip_v=0.69178..0.70826(sigma 0.00502), first_rise=0.0011981..0.0013031(sigma 3.06e-05), en_edges=0, low_end=0.0010183..0.0010205(sigma 6.33e-07), low_hold_v=-1.3884e-10..-1.0754e-10(sigma 7.87e-12), tran_cpu_s=8.49..19.17(sigma 2.55) |
+| pgood | ss_high_supply | ffedb4d | 0 | pg_trip, met on the schematic: 0.6617134 V (at least 0.55, at most 0.75) at ss_high_supply<br>pg_trip_mismatch, met on the schematic: 0.6744953 V (at least 0.55, at most 0.75) at ss_high_supply sample 9<br> 20 values from 0.63647 to 0.6745<br>pg_startup, met on the schematic: 0.1153251 V (at most 0.15) at ss_high_supply<br>pg_fall, met on the schematic: 0.5479803 V (at least 0.3) at ss_high_supply<br>pg_hysteresis, met on the schematic: 113.7331 mV (at least 50) at ss_high_supply<br>pg_hysteresis_mismatch, met on the schematic: 106.5217 mV (at least 50) at ss_high_supply sample 9<br> 20 values from 106.52 to 150.29<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_high_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_high_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.207409e-10 V (at most 0) at ss_high_supply<br>pg_quiescent, met on the schematic: 0.07519765 uA (at most 0.2) at ss_high_supply | ss_high_supply: trip_at=0.66171, vaux_current=-7.5198e-08, trip_v=0.66171, iq_ua=0.075198, fall_at=0.54798, fall_v=0.54798, hysteresis_mv=113.73, half_at=5.2033e-07, glitch_max=0.11533, glitch_v=0.11533, open_at=6.6029e-07..1.3156e-06, dyn_fast_at=0.79409, dyn_trip_fast_v=0.79409, dyn_slow_at=0.75617, dyn_trip_slow_v=0.75617, dyn_trip_v=0.79409, first_rise=0.0013771, en_edges=0, low_end=0.0010057, low_hold_v=-1.2074e-10, tran_cpu_s=7.56<br>ss_high_supply mismatch: trip_at=0.63647..0.6745(sigma 0.0119), vaux_current=-7.5997e-08..-7.3938e-08(sigma 5.32e-10), trip_v=0.63647..0.6745(sigma 0.0119), iq_ua=0.073938..0.075997(sigma 0.000532), fall_at=0.48636..0.56797(sigma 0.0206), fall_v=0.48636..0.56797(sigma 0.0206), hysteresis_mv=106.52..150.29(sigma 10.4), half_at=5.2033e-07..5.2034e-07(sigma 2.34e-12), glitch_max=0.11322..0.12083(sigma 0.00187), glitch_v=0.11322..0.12083(sigma 0.00187), open_at=6.6028e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.7879..0.79748(sigma 0.00259), dyn_trip_fast_v=0.7879..0.79748(sigma 0.00259), dyn_slow_at=0.74988..0.75995(sigma 0.00274), dyn_trip_slow_v=0.74988..0.75995(sigma 0.00274), dyn_trip_v=0.7879..0.79748(sigma 0.00259), first_rise=0.0013117..0.0014122(sigma 3.16e-05), en_edges=0, low_end=0.0010056..0.0010059(sigma 8.94e-08), low_hold_v=-1.2438e-10..-1.1553e-10(sigma 2.95e-12), tran_cpu_s=7.26..8.87(sigma 0.453) |
+| pgood | ss_low_rc | ffedb4d | 0 | pg_trip, met on the schematic: 0.6615699 V (at least 0.55, at most 0.75) at ss_low_rc<br>pg_trip_mismatch, met on the schematic: 0.6744951 V (at least 0.55, at most 0.75) at ss_low_rc sample 9<br> 20 values from 0.63647 to 0.6745<br>pg_startup, met on the schematic: 0.1124859 V (at most 0.15) at ss_low_rc<br>pg_fall, met on the schematic: 0.5476244 V (at least 0.3) at ss_low_rc<br>pg_hysteresis, met on the schematic: 113.9455 mV (at least 50) at ss_low_rc<br>pg_hysteresis_mismatch, met on the schematic: 106.521 mV (at least 50) at ss_low_rc sample 9<br> 20 values from 106.52 to 150.21<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_low_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_low_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.207409e-10 V (at most 0) at ss_low_rc<br>pg_quiescent, met on the schematic: 0.07519765 uA (at most 0.2) at ss_low_rc | ss_low_rc: trip_at=0.66157, vaux_current=-7.5198e-08, trip_v=0.66157, iq_ua=0.075198, fall_at=0.54762, fall_v=0.54762, hysteresis_mv=113.95, half_at=5.2033e-07, glitch_max=0.11249, glitch_v=0.11249, open_at=6.6029e-07..1.3156e-06, dyn_fast_at=0.79409, dyn_trip_fast_v=0.79409, dyn_slow_at=0.75617, dyn_trip_slow_v=0.75617, dyn_trip_v=0.79409, first_rise=0.0013771, en_edges=0, low_end=0.0010057, low_hold_v=-1.2074e-10, tran_cpu_s=7.83<br>ss_low_rc mismatch: trip_at=0.63647..0.6745(sigma 0.0119), vaux_current=-7.5997e-08..-7.3938e-08(sigma 5.32e-10), trip_v=0.63647..0.6745(sigma 0.0119), iq_ua=0.073938..0.075997(sigma 0.000532), fall_at=0.48634..0.56797(sigma 0.0206), fall_v=0.48634..0.56797(sigma 0.0206), hysteresis_mv=106.52..150.21(sigma 10.5), half_at=5.2033e-07..5.2034e-07(sigma 2.33e-12), glitch_max=0.11044..0.11787(sigma 0.00183), glitch_v=0.11044..0.11787(sigma 0.00183), open_at=6.6028e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.7879..0.79748(sigma 0.00259), dyn_trip_fast_v=0.7879..0.79748(sigma 0.00259), dyn_slow_at=0.74988..0.75995(sigma 0.00274), dyn_trip_slow_v=0.74988..0.75995(sigma 0.00274), dyn_trip_v=0.7879..0.79748(sigma 0.00259), first_rise=0.0013117..0.0014122(sigma 3.16e-05), en_edges=0, low_end=0.0010056..0.0010059(sigma 8.94e-08), low_hold_v=-1.2438e-10..-1.1582e-10(sigma 2.8e-12), tran_cpu_s=7.43..10.19(sigma 0.625) |
+| pgood | ff_high_rc | ffedb4d | 0 | pg_trip, met on the schematic: 0.5954156 V (at least 0.55, at most 0.75) at ff_high_rc<br>pg_trip_mismatch, met on the schematic: 0.5690383 V (at least 0.55, at most 0.75) at ff_high_rc sample 12<br> 20 values from 0.56904 to 0.60575<br>pg_startup, met on the schematic: 0.06452931 V (at most 0.15) at ff_high_rc<br>pg_fall, met on the schematic: 0.4772778 V (at least 0.3) at ff_high_rc<br>pg_hysteresis, met on the schematic: 118.1378 mV (at least 50) at ff_high_rc<br>pg_hysteresis_mismatch, met on the schematic: 106.3918 mV (at least 50) at ff_high_rc sample 19<br> 20 values from 106.39 to 141.65<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_high_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_high_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.253085e-10 V (at most 0) at ff_high_rc<br>pg_quiescent, met on the schematic: 0.1641574 uA (at most 0.2) at ff_high_rc | ff_high_rc: trip_at=0.59542, vaux_current=-1.6416e-07, trip_v=0.59542, iq_ua=0.16416, fall_at=0.47728, fall_v=0.47728, hysteresis_mv=118.14, half_at=5.2041e-07, glitch_max=0.064529, glitch_v=0.064529, open_at=6.6058e-07..1.3164e-06, dyn_fast_at=0.70272, dyn_trip_fast_v=0.70272, dyn_slow_at=0.66736, dyn_trip_slow_v=0.66736, dyn_trip_v=0.70272, first_rise=0.0012728, en_edges=0, low_end=0.001019, low_hold_v=-1.2531e-10, tran_cpu_s=8.82<br>ff_high_rc mismatch: trip_at=0.56904..0.60575(sigma 0.0105), vaux_current=-1.8823e-07..-1.5574e-07(sigma 7.56e-09), trip_v=0.56904..0.60575(sigma 0.0105), iq_ua=0.15574..0.18823(sigma 0.00756), fall_at=0.43842..0.49323(sigma 0.0168), fall_v=0.43842..0.49323(sigma 0.0168), hysteresis_mv=106.39..141.65(sigma 10.8), half_at=5.2041e-07..5.2042e-07(sigma 1.43e-12), glitch_max=0.063045..0.06796(sigma 0.00117), glitch_v=0.063045..0.06796(sigma 0.00117), open_at=6.6055e-07..1.3165e-06(sigma 3.32e-07), dyn_fast_at=0.69178..0.70826(sigma 0.00502), dyn_trip_fast_v=0.69178..0.70826(sigma 0.00502), dyn_slow_at=0.65687..0.67189(sigma 0.00438), dyn_trip_slow_v=0.65687..0.67189(sigma 0.00438), dyn_trip_v=0.69178..0.70826(sigma 0.00502), first_rise=0.0011981..0.0013031(sigma 3.06e-05), en_edges=0, low_end=0.0010183..0.0010205(sigma 6.33e-07), low_hold_v=-1.3884e-10..-1.0754e-10(sigma 7.87e-12), tran_cpu_s=8.38..21.85(sigma 2.9) |
 | lshift | ss_hot | 62a1340 | 0 | pg18_without_source, met on the schematic: 1.079693e-06 V (at most 0.2) at ss_hot | ss_hot: out_noaux=1.0797e-06, out_low=1.067e-06, out_high=1.62, dd_low=-3.3483e-10, dd_high=-7.7121e-07, dd_max=-7.7369e-07, up_at=4.0055e-05, down_at=6.1413e-05, noaux_v=1.0797e-06, low_v=1.067e-06, high_v=1.62, idd_low_ua=0.00033483, idd_high_ua=0.77121, idd_max_ua=0.77369, rise_ns=45.02, fall_ns=1403.4 |
 | lshift | ff_cold | 62a1340 | 0 | pg18_without_source, met on the schematic: 1.227487e-06 V (at most 0.2) at ff_cold | ff_cold: out_noaux=1.2275e-06, out_low=1.2037e-06, out_high=1.98, dd_low=-7.6273e-10, dd_high=-2.1657e-06, dd_max=-2.1876e-06, up_at=4.0043e-05, down_at=6.0555e-05, noaux_v=1.2275e-06, low_v=1.2037e-06, high_v=1.98, idd_low_ua=0.00076273, idd_high_ua=2.1657, idd_max_ua=2.1876, rise_ns=33.2, fall_ns=544.97 |
 | lshift | ff_low_supply | 62a1340 | 0 | pg18_without_source, met on the schematic: 2.522466e-05 V (at most 0.2) at ff_low_supply | ff_low_supply: out_noaux=2.5225e-05, out_low=2.5186e-05, out_high=1.62, dd_low=-1.0855e-08, dd_high=-9.9107e-07, dd_max=-9.9348e-07, up_at=4.0029e-05, down_at=6.0935e-05, noaux_v=2.5225e-05, low_v=2.5186e-05, high_v=1.62, idd_low_ua=0.010855, idd_high_ua=0.99107, idd_max_ua=0.99348, rise_ns=19.34, fall_ns=925.14 |
@@ -82,5 +84,5 @@ A row that sets its own source or temperature keeps it, and the Rows column show
 - ss_cold already runs the logic supply at 1.62 V, so the slow corner crosses to 1.98 V instead.
 - Rows that the configuration limits to tt (source_power, startup_80mv) are judged here too, against their tt limits.
 - The sequencer is timed at its own slow and fast library corners by the flow, not here.
-- The mismatch row of pgood is judged on the nominal sample only.
+- The mismatch rows of pgood run their 20 samples at each crossed corner.
 - The off rows pin 70 C and a 300 mV source, so at ff_cold, ss_high_supply and ss_low_rc they run at 70 C.
