@@ -47,6 +47,7 @@ cenv env 0 1p
 .control
 save v(on) v(en) v(done) v(env) v(xdut.xcore.d13) v(xdut.xcore.d24) v(xdut.xcore.vg) i(vsrc) v(vaux) v(vdd18)
 let t_stop = 26u
+let t_wait = 30u
 let t_last = 0
 
 * KICK UNTIL THE RING RUNS
@@ -54,14 +55,15 @@ let t_last = 0
 * envelope passes 30 mV, or at 4 us for a ring that has not started by then.
 stop when v(env) > 30m
 stop when time > 4u
-tran 1n 26u
+tran 1n 40u
 alter @itr[pwl] = [ 0 0 1 0 ]
 let t_last = time[length(time) - 1]
 
 * CLOCK FROM EN
 delete all
 stop when v(on) > 0.5
-if t_last < t_stop
+stop when time > $&t_wait
+if t_last < t_wait
   resume
 end
 alter @vck[pulse] = [ 0 1 0 100p 100p 9.9n 20n ]
@@ -70,22 +72,32 @@ let t_last = time[length(time) - 1]
 * WAIT FOR DONE
 delete all
 stop when v(done) > 0.9
-if t_last < t_stop
+stop when time > $&t_wait
+if t_last < t_wait
   resume
 end
 let t_last = time[length(time) - 1]
+
+* RUN END
+* 26 us, or 2 us past done where done comes late (en and done are awaited up to 30 us), so the
+* ring has stopped before the last microsecond that the figures read
+if t_last + 2u > t_stop
+  let t_stop = t_last + 2u
+end
 
 * RING OFF, 3 US PAST DONE
 * stop inside the clock's low half, 12 ns into a 20 ns cycle, so the switch makes no runt pulse
 let t_slow = (floor((t_last + 3u) / 20n) + 0.6) * 20n
 delete all
 stop when time > $&t_slow
+stop when time > $&t_stop
 if t_last < t_stop
   resume
 end
 let t_last = time[length(time) - 1]
 delete all
 stop when v(env) < 0.5m
+stop when time > $&t_stop
 if t_last < t_stop
   resume
 end
@@ -98,6 +110,7 @@ let t_last = time[length(time) - 1]
 let t_first = t_last + 0.5u
 alter @vck[pulse] = [ 0 1 $&t_first 100p 100p 499.9n 1u ]
 delete all
+stop when time > $&t_stop
 if t_last < t_stop
   resume
 end
@@ -105,39 +118,42 @@ let t_last = time[length(time) - 1]
 let t_end_us = t_last * 1e6
 
 * events that may not happen keep a default that misses the row
-let t_en = 26e-6
-let t_done = 26e-6
-let t_down = 26e-6
+let t_en = t_stop
+let t_done = t_stop
+let t_down = t_stop
 meas tran t_en when v(on)=0.5 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_down when v(env)=1m fall=last
-* The end values are read 1 ns early, because the last time point can fall a hair short of 26 us and a
-* find at the very end then finds nothing.
-meas tran env_end find v(env) at=25.999u
+* The end values are read 1 ns early, because the last time point can fall a hair short of the end
+* and a find at the very end then finds nothing.
+let t_read = t_stop - 1n
+let t_late = t_stop - 1u
+let t_period = t_stop - 2u
+meas tran env_end find v(env) at=$&t_read
 if env_end > 1m
-  let t_down = 26e-6
+  let t_down = t_stop
 end
 let t_off_us = t_down * 1e6
 let t_done_us = t_done * 1e6
 let t_en_us = t_en * 1e6
 let swing = v(xdut.xcore.d13) - v(xdut.xcore.d24)
-meas tran swing_late pp swing from=25u to=26u
+meas tran swing_late pp swing from=$&t_late to=$&t_stop
 let swing_off_mv = swing_late * 1000
 * a ring that never ran was shut down by nothing, so the figures are made to miss their rows
 meas tran env_run max v(env) from=0 to=$&t_en
 if env_run < 0.03
   let swing_off_mv = 1000
-  let t_off_us = 26
+  let t_off_us = t_stop * 1e6
 end
 * a run that stopped short of its end has not shown the ring staying off
 if t_last < t_stop - 1p
   let swing_off_mv = 1000
-  let t_off_us = 26
+  let t_off_us = t_stop * 1e6
 end
-meas tran en_end_v find v(en) at=25.999u
-meas tran vg_end_v find v(xdut.xcore.vg) at=25.999u
+meas tran en_end_v find v(en) at=$&t_read
+meas tran vg_end_v find v(xdut.xcore.vg) at=$&t_read
 * one whole phi period of the slow clock
-meas tran iin_end avg i(vsrc) from=24u to=26u
+meas tran iin_end avg i(vsrc) from=$&t_period to=$&t_stop
 let iin_end_ua = abs(iin_end) * 1e6
 
 * DATASHEET WAVEFORMS
