@@ -8,7 +8,7 @@ Power-good detector: rising trip, fall, hysteresis, start-up glitch, lag, quiesc
 * SUPPLIES
 * vaux through the pump's order of source resistance onto the 20 pF reservoir, vdd18 up
 * within the first microsecond, or from the converter model once that is armed
-vs src 0 pwl(0 0 20u 0.55 420u 0.75 440u 0.85 450u 0.85 451u 0.8 490u 0.8)
+vs src 0 pwl(0 0 10u 0.45 3010u 0.75 3030u 0.85 3040u 0.85 3041u 0.8 3080u 0.8)
 rs src vaux 1k
 caux vaux 0 20p
 bvd dsrc 0 v = v(arm) > 0.5 ? {vdd} * min(max(v(ramp) - 0.5, 0), 1) : {vdd} * min(time / 1u, 1)
@@ -41,12 +41,13 @@ bhold 0 vaux i = v(ramp) >= 1.5 ? (1.0 - v(vaux)) / 1k : 0
 * taken partway up a ramp could settle in either state.
 
 * TRIP AND QUIESCENT CURRENT
-* The 0.5 mV/us part from 0.55 to 0.75 V is slow against the mirror. The current is read
-* with pg high and vaux held at 0.8 V, after the reservoir has settled.
-tran 500n 490u uic
-let rise_gap = v(pg) - 0.5*v(vaux) - 10*(time lt 13e-6) + 10*(time gt 439e-6)
-meas tran trip_at find v(vaux) when rise_gap=0 rise=1 from=10u
-meas tran vaux_current avg i(vs) from=470u to=490u
+* The ramp slows to 0.1 mV/us at 0.45 V, well below the lowest trip, so the detector has settled
+* before it can switch. Halving that rate moves the trip by under 1 mV at ss, 70 C. The current
+* is read with pg high and vaux held at 0.8 V, after the reservoir has settled.
+tran 1u 3080u uic
+let rise_gap = v(pg) - 0.5*v(vaux) - 10*(time lt 8e-6) + 10*(time gt 3029e-6)
+meas tran trip_at find v(vaux) when rise_gap=0 rise=1 from=5u
+meas tran vaux_current avg i(vs) from=3060u to=3080u
 * A missing trip reads as the ramp end (0.85 V) and a latched start as 0.36 V, where the window opens.
 let trip_v = trip_at
 let iq_ua = -1e6*vaux_current
