@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it, with only the specification, the plan and the
 kit's model cards. They worked concrete cases through it and reported the faults below, each with
 its failing case. The plan was fixed before the circuits were written. A second reading added C1 and
-C2. The first cut missed start-up at ff_hot, and a second review of the changed plan, with a coupled-gate
+C2, and a crossed-corner run C3. The first cut missed start-up at ff_hot, and a second review of the changed plan, with a coupled-gate
 ring, added R11 to R17. A third review, of the bottom of the input range and of the detector on
 slow ramps, added R18 to R23, of which R19, R20 and R22 are covered so far. Each row names the test
 or run that covers the case in this repository.
@@ -154,7 +154,7 @@ or run that covers the case in this repository.
      - serious
      - A faster rail raises the level at which en rises, and a regenerative detector must keep the
        speed of the landed one.
-     - The mirror is cut from 4 by 4 to 3 by 3 um and the output is an 8 um pull-up.
+     - Short switched branches, a 1 um first NMOS and an 8 um pull-up keep the detector fast.
      - Bench ``rise`` at every corner (row en_rise).
    * - R22
      - serious
@@ -179,3 +179,8 @@ or run that covers the case in this repository.
        lift vg and restarts the ring.
      - A running clk of at least 1 MHz while done is high is a pin requirement.
      - Bench ``off`` with phi at 500 kHz, row off_current_slow_clock.
+   * - C3
+     - serious
+     - At ss, 70 C two of 20 mismatch samples tripped below 0.55 V.
+     - A larger mirror, shorter switched branches and a faster first inverter.
+     - Bench ``pgood``, row pg_trip_mismatch_hot at every corner.

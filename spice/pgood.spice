@@ -3,17 +3,20 @@
 * REFERENCE PAIR
 * The trip is where the mirrored current of a standard-threshold reference overtakes a
 * low-threshold stack, both gated by vaux, so no bias circuit has to start first. Each side has a
-* part that always conducts and a part that pgb switches out while pg is high. The reference keeps
-* a sixth of its current and the stack a tenth, so the ratio moves by about 1.6 and pg releases
-* 90 to 145 mV below its rising trip (bench pgood, every corner and sample). The switches sit at
-* the drain end, so a branch stops at once: switched at the source end, a long channel goes on
-* charging for tens of microseconds, and the detector bounced.
-* reference, W/L = 1/13 in all, trip near 0.62 V at tt
+* part that always conducts and a part that pgb switches out while pg is high. By W/L the
+* reference keeps about an eighth of its current and the stack about a thirteenth, so pg releases
+* 85 to 145 mV below its rising trip (bench pgood, tt, ss_cold and ff_hot, every sample). The
+* switches sit at the drain end, so a branch stops at once: switched at the source end, a long
+* channel goes on charging for tens of microseconds, and the detector bounced.
+* The switched parts carry most of the current before the trip in short channels, which keep up
+* with the start-up ramp, so en still rises below 0.75 V at ss, 0 C with the trip held above
+* 0.56 V at 70 C.
+* reference, W/L = 1/11 in all, trip near 0.63 V at tt
 xra1 a vaux ra1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=16.8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xra2 ra1 vaux ra2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=16.8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xra3 ra2 vaux vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=16.8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xrs a pgb rb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb rb vaux vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=14 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xrb rb vaux vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=11.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * stack, 8 um pieces at the longest bin of the model
 xsa1 x vaux sa1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsa2 sa1 vaux sa2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -42,30 +45,32 @@ xsa24 sa23 vaux sa24 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.12
 xsa25 sa24 vaux sa25 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsa26 sa25 vaux vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xss x pgb sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb1 sb vaux sb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb2 sb1 vaux sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb3 sb2 vaux sb3 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb4 sb3 vaux sb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb5 sb4 vaux sb5 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb6 sb5 vaux sb6 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb7 sb6 vaux sb7 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xsb8 sb7 vaux vss vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=4 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb1 sb vaux sb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb2 sb1 vaux sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb3 sb2 vaux sb3 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb4 sb3 vaux sb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb5 sb4 vaux sb5 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb6 sb5 vaux sb6 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb7 sb6 vaux sb7 vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
+xsb8 sb7 vaux vss vss sky130_fd_pr__nfet_01v8_lvt w=0.61 l=3 ad=0.177 as=0.177 pd=1.8 ps=1.8
 
 * MIRROR
-* The gate node falls by its own Vsg while vaux rises, so its area sets the lag on a fast rail,
-* and it also sets most of the trip's mismatch. 9 um2 each is the compromise.
-xp1 a a vaux vaux sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp2 x a vaux vaux sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Wide and short, so the gate sits high enough at ss, 0 C for the reference to keep its headroom.
+* The area sets most of the trip's mismatch, but x must follow vaux when the converter steps the
+* rail to 1.0 V, and the mirror's leakage lowers the fall level at ss, 70 C, so 18 um2 a device
+* is the compromise.
+xp1 a a vaux vaux sky130_fd_pr__pfet_01v8_lvt w=10 l=1.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2 x a vaux vaux sky130_fd_pr__pfet_01v8_lvt w=10 l=1.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * FIRST INVERTER
-* Skewed high (wide low-threshold PMOS, long standard NMOS). At ff, 70 C the mirror's leakage
-* holds x near vaux below about 0.3 V, and the standard NMOS cannot pull pgb down there.
+* Skewed high (wide low-threshold PMOS, standard NMOS). At ff, 70 C the mirror's leakage holds x
+* near vaux below about 0.3 V, and the standard NMOS cannot pull pgb down there. At L = 1 um it
+* pulls pgb down soon after x rises, which shortens the lag on the start-up ramp.
 xi1p pgb x vaux vaux sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1n pgb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n pgb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Keeper: while pg is high it helps hold pgb down, so at ff, 70 C pg falls only once x is well
-* below vaux. Without it the PMOS leakage released pg 62 mV under the trip there. It is kept weak,
-* so a low x still wins.
-xk pgb pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* below vaux. It is long and weak, so a low x still wins and pg falls above 0.3 V at ss, 70 C.
+xk pgb pg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT
 * Standard-threshold pull-up. A low-threshold PMOS at L = 0.5 um leaks about 9 nA at Vsg = 0 at

@@ -333,10 +333,35 @@ The model now weighs the ramp's charge and discharge by its on signal, and the b
 3 minute limit.
 
 ## Detector trip at ss, 70 C
-The comparison of a standard-threshold reference against a low-threshold stack moves the trip by
-about -1.2 mV/K at ss. At the crossed corner ss_hot (ss, 70 C) one mismatch sample trips at
-0.553 V, 3 mV inside the 0.55 V limit, as on the landed detector (0.552 V). Raising the trips would
-take it from the en_rise limit at ss_cold (0.738 V against 0.75 V), and a stack of shorter pieces,
-a stronger first inverter or a larger mirror moved the two margins by less than 5 mV together
-(bench pgood, outside CI). Not mended; signoff/pending lists it.
+With 20 mismatch samples at 70 C, two samples at ss tripped at 0.547 and 0.550 V, under the
+0.55 V limit. The trip falls about 80 mV from 0 to 70 C at ss, the mismatch sigma was 14 mV, mostly
+from the 3 by 3 um mirror, and the crossed-corner run had read 0.553 V because its trip ramp reached
+0.55 V in 20 us and the detector was still catching up. The ramp now slows to 0.1 mV/us at 0.45 V,
+and row pg_trip_mismatch_hot runs the samples at 70 C. The ss, 0 C trip cannot rise, because from
+120 mV at ss_cold the rail creeps to about 0.67 V within the macro bench's run. Attempts, each on
+bench pgood and, where it got that far, benches rise and macro:
+- An 8 by 4 um mirror with smaller hold capacitors and a 16 um pull-up to win back its lag. pg
+  rose to 0.23 V on the 1 us start-up ramp at ss_cold (row pg_startup), and 8 of 60 samples
+  latched high at 0.36 V on the fast part of the trip ramp.
+- A 6 by 3 um mirror, switched stack pieces of 3 um, a 12.5 um switched reference and a 1 um first
+  NMOS, with the trip lifted to 0.675 V at ss, 0 C. Every pgood row held, but from 120 mV at
+  ss_cold the macro never raised en in 32 us.
+- Mirrors of 20 to 32 um2 a device (8 by 2.5 to 8 by 4 um). When the converter model steps the
+  rail to 1.0 V, x lagged and en fell again in one ff_hot sample. At 10 by 2.4 um the mirror's
+  leakage also took the fall level at ss, 70 C from 0.375 to 0.307 V.
 
+The detector now has a 10 by 1.8 um mirror, 3 um switched stack pieces, an 11.5 um switched
+reference, a 1 um first NMOS and a 4 um keeper. The trip is 0.561 to 0.598 V at 70 C and 0.626 to
+0.670 V at 0 C over the samples at tt, ss and ff, the ss, 0 C trip stays at 0.660 V, en rises at
+0.731 V at ss_cold (bench rise), and the fall level at ss, 70 C is 0.358 V (runs outside CI on the
+uncommitted detector, before the sign-off run of the Results).
+
+## Ring still running in the macro's read window at ss_cold
+The first clean-clone run with the new detector missed the row handover at ss_cold with 457.8 mV
+of ring swing. From 120 mV the rail creeps through the trip at about 4 mV/us, and the
+standard-threshold output pulls en up with about 4 nA per um of width there, so en passed half of
+vaux at 22.7 us instead of 22.0 us, done came at 25.1 us, and the ring was still stopping in the
+fixed 25 to 26 us window that the figures read. A wider pull-up barely helped, because pg only
+rises once pgb is near ground. The macro bench now runs to 26 us or to 2 us past a late done, and
+reads its last microsecond there. With 2.5 us the run at ss_cold read 0.006 mV (bench macro, run
+outside CI).
