@@ -1,6 +1,6 @@
 Made by `make crossings` (`bash crossings/run.sh BENCH...`). The last run,
-`bash crossings/run.sh pgood`, took 2 min 32 s of wall time with 3 runs at a time
-on commit ffedb4d. Each row names the commit that it ran on.
+`bash crossings/run.sh pgood`, took 6 min 41 s of wall time with 2 runs at a time
+on commit bfe8ae3. Each row names the commit that it ran on.
 
 # Crossed corners
 
@@ -36,24 +36,24 @@ A row that sets its own source or temperature keeps it, and the Rows column show
 | osc | ss_high_supply | 62a1340 | 0 | oscillation, met on the schematic: 441.5429 mV (at least 30) at ss_high_supply vsrc=0.12<br>startup_80mv, met on the schematic: 152.3031 mV (at least 30) at ss_high_supply vsrc=0.08<br>bias_settling, met on the schematic: 0.26 us (at most 0.5) at ss_high_supply vsrc=0.12 | ss_high_supply vsrc=0.12: cm_final=0.070121, cm_window=0.070107..0.10311, swing_pp=0.44154, t1=2.8503e-06, t2=2.9162e-06, vin_avg=0.11883, drain_avg=0.1165, src_avg=0.0031147, open_avg=0.12, swing_mv=441.54, freq_mhz=607.02, source_drop_mv=1.1682, inductor_drop_mv=2.332, footer_drop_mv=3.1147, headroom_mv=113.39, bias_settle_us=0.26, gate_bias_mv=70.121, tran_cpu_s=95.54<br>ss_high_supply vsrc=0.08: cm_final=0.049448, cm_window=0.049419..0.070182, swing_pp=0.1523, t1=2.8505e-06, t2=2.9163e-06, vin_avg=0.079269, drain_avg=0.07785, src_avg=0.0025266, open_avg=0.08, swing_mv=152.3, freq_mhz=608.16, source_drop_mv=0.7308, inductor_drop_mv=1.4192, footer_drop_mv=2.5266, headroom_mv=75.323, bias_settle_us=0.26, gate_bias_mv=49.448, tran_cpu_s=88.61 |
 | osc | ss_low_rc | 62a1340 | 0 | oscillation, met on the schematic: 442.125 mV (at least 30) at ss_low_rc vsrc=0.12<br>startup_80mv, met on the schematic: 148.4374 mV (at least 30) at ss_low_rc vsrc=0.08<br>bias_settling, met on the schematic: 0.11 us (at most 0.5) at ss_low_rc vsrc=0.12 | ss_low_rc vsrc=0.12: cm_final=0.077095, cm_window=0.077074..0.10068, swing_pp=0.44212, t1=2.8508e-06, t2=2.9166e-06, vin_avg=0.11873, drain_avg=0.11658, src_avg=0.0034678, open_avg=0.12, swing_mv=442.12, freq_mhz=607.66, source_drop_mv=1.2728, inductor_drop_mv=2.1458, footer_drop_mv=3.4678, headroom_mv=113.11, bias_settle_us=0.11, gate_bias_mv=77.095, tran_cpu_s=98.36<br>ss_low_rc vsrc=0.08: cm_final=0.054062, cm_window=0.053941..0.068765, swing_pp=0.14844, t1=2.8507e-06, t2=2.9163e-06, vin_avg=0.079203, drain_avg=0.077633, src_avg=0.0027958, open_avg=0.08, swing_mv=148.44, freq_mhz=609.53, source_drop_mv=0.79748, inductor_drop_mv=1.5695, footer_drop_mv=2.7958, headroom_mv=74.837, bias_settle_us=0.11, gate_bias_mv=54.062, tran_cpu_s=89.4 |
 | osc | ff_high_rc | 62a1340 | 0 | oscillation, met on the schematic: 340.8354 mV (at least 30) at ff_high_rc vsrc=0.12<br>startup_80mv, missed on the schematic: 1.472461 mV (at least 30) at ff_high_rc vsrc=0.08<br>bias_settling, met on the schematic: 0.46 us (at most 0.5) at ff_high_rc vsrc=0.12 | ff_high_rc vsrc=0.12: cm_final=0.02503, cm_window=0.02496..0.081251, swing_pp=0.34084, t1=2.8502e-06, t2=2.9201e-06, vin_avg=0.11666, drain_avg=0.10982, src_avg=0.0054232, open_avg=0.12, swing_mv=340.84, freq_mhz=572.57, source_drop_mv=3.3418, inductor_drop_mv=6.8347, footer_drop_mv=5.4232, headroom_mv=104.4, bias_settle_us=0.46, gate_bias_mv=25.03, tran_cpu_s=100.19<br>ff_high_rc vsrc=0.08: cm_final=0.017874, cm_window=0.017873..0.055009, swing_pp=0.0014725, t1=2.851e-06, t2=2.9148e-06, vin_avg=0.076948, drain_avg=0.070953, src_avg=0.00553, open_avg=0.08, swing_mv=1.4725, freq_mhz=626.72, source_drop_mv=3.0515, inductor_drop_mv=5.9957, footer_drop_mv=5.53, headroom_mv=65.423, bias_settle_us=0.41, gate_bias_mv=17.874, tran_cpu_s=77.99 |
-| rise | ss_hot | 62a1340 | 0 | aux_rise, met on the schematic: 4.266574 us (at most 8) at ss_hot vsrc=0.15<br>source_power, met on the schematic: 0.06688374 mW (at most 0.6) at ss_hot vsrc=0.15<br>en_rise, met on the schematic: 0.7015688 V (at most 0.75) at ss_hot vsrc=0.15 | ss_hot vsrc=0.15: t_cross=4.2666e-06, i_rise=-0.00044589, t_aux_us=4.2666, p_src_mw=0.066884, vaux_end_v=0.81001, t_en=2.9829e-06, en_at=0.70157, en_rise_v=0.70157, cm_final=0.048825, cm_window=0.048696..0.11498, bias_settle_us=0.41, tran_cpu_s=147.25 |
-| rise | ff_cold | 62a1340 | 0 | aux_rise, met on the schematic: 2.432194 us (at most 8) at ff_cold vsrc=0.15<br>source_power, met on the schematic: 0.07197969 mW (at most 0.6) at ff_cold vsrc=0.15<br>en_rise, met on the schematic: 0.7261843 V (at most 0.75) at ff_cold vsrc=0.15 | ff_cold vsrc=0.15: t_cross=2.4322e-06, i_rise=-0.00047986, t_aux_us=2.4322, p_src_mw=0.07198, vaux_end_v=0.81003, t_en=1.8597e-06, en_at=0.72618, en_rise_v=0.72618, cm_final=0.056776, cm_window=0.056689..0.10757, bias_settle_us=0.21, tran_cpu_s=85.09 |
-| rise | ff_low_supply | 62a1340 | 0 | aux_rise, met on the schematic: 3.420471 us (at most 8) at ff_low_supply vsrc=0.15<br>source_power, met on the schematic: 0.1125472 mW (at most 0.6) at ff_low_supply vsrc=0.15<br>en_rise, met on the schematic: 0.6700281 V (at most 0.75) at ff_low_supply vsrc=0.15 | ff_low_supply vsrc=0.15: t_cross=3.4205e-06, i_rise=-0.00075031, t_aux_us=3.4205, p_src_mw=0.11255, vaux_end_v=0.81, t_en=2.0476e-06, en_at=0.67003, en_rise_v=0.67003, cm_final=0.036148, cm_window=0.036059..0.094285, bias_settle_us=0.26, tran_cpu_s=117.6 |
-| rise | ss_high_supply | 62a1340 | 0 | aux_rise, met on the schematic: 6.536609 us (at most 8) at ss_high_supply vsrc=0.15<br>source_power, met on the schematic: 0.04641702 mW (at most 0.6) at ss_high_supply vsrc=0.15<br>en_rise, met on the schematic: 0.7218374 V (at most 0.75) at ss_high_supply vsrc=0.15 | ss_high_supply vsrc=0.15: t_cross=6.5366e-06, i_rise=-0.00030945, t_aux_us=6.5366, p_src_mw=0.046417, vaux_end_v=0.81001, t_en=4.595e-06, en_at=0.72184, en_rise_v=0.72184, cm_final=0.084657, cm_window=0.084587..0.1271, bias_settle_us=0.26, tran_cpu_s=218.62 |
-| rise | ss_low_rc | 62a1340 | 0 | aux_rise, met on the schematic: 6.353477 us (at most 8) at ss_low_rc vsrc=0.15<br>source_power, met on the schematic: 0.05006807 mW (at most 0.6) at ss_low_rc vsrc=0.15<br>en_rise, met on the schematic: 0.7213088 V (at most 0.75) at ss_low_rc vsrc=0.15 | ss_low_rc vsrc=0.15: t_cross=6.3535e-06, i_rise=-0.00033379, t_aux_us=6.3535, p_src_mw=0.050068, vaux_end_v=0.81001, t_en=4.3421e-06, en_at=0.72131, en_rise_v=0.72131, cm_final=0.093267, cm_window=0.09318..0.12384, bias_settle_us=0.16, tran_cpu_s=222.38 |
-| rise | ff_high_rc | 62a1340 | 0 | aux_rise, met on the schematic: 3.297463 us (at most 8) at ff_high_rc vsrc=0.15<br>source_power, met on the schematic: 0.1094709 mW (at most 0.6) at ff_high_rc vsrc=0.15<br>en_rise, met on the schematic: 0.6739374 V (at most 0.75) at ff_high_rc vsrc=0.15 | ff_high_rc vsrc=0.15: t_cross=3.2975e-06, i_rise=-0.00072981, t_aux_us=3.2975, p_src_mw=0.10947, vaux_end_v=0.81005, t_en=2.1651e-06, en_at=0.67394, en_rise_v=0.67394, cm_final=0.029721, cm_window=0.029704..0.10116, bias_settle_us=0.46, tran_cpu_s=118.43 |
+| rise | ss_hot | bfe8ae3 | 0 | aux_rise, met on the schematic: 4.458597 us (at most 8) at ss_hot vsrc=0.15<br>source_power, met on the schematic: 0.06758682 mW (at most 0.6) at ss_hot vsrc=0.15<br>en_rise, met on the schematic: 0.6927238 V (at most 0.75) at ss_hot vsrc=0.15 | ss_hot vsrc=0.15: t_cross=4.4586e-06, i_rise=-0.00045058, t_aux_us=4.4586, p_src_mw=0.067587, vaux_end_v=0.81003, t_en=3.0616e-06, en_at=0.69272, en_rise_v=0.69272, cm_final=0.048881, cm_window=0.048878..0.11562, bias_settle_us=0.41, tran_cpu_s=181.01 |
+| rise | ff_cold | bfe8ae3 | 0 | aux_rise, met on the schematic: 2.477945 us (at most 8) at ff_cold vsrc=0.15<br>source_power, met on the schematic: 0.07343964 mW (at most 0.6) at ff_cold vsrc=0.15<br>en_rise, met on the schematic: 0.7385141 V (at most 0.75) at ff_cold vsrc=0.15 | ff_cold vsrc=0.15: t_cross=2.4779e-06, i_rise=-0.0004896, t_aux_us=2.4779, p_src_mw=0.07344, vaux_end_v=0.81001, t_en=1.9996e-06, en_at=0.73851, en_rise_v=0.73851, cm_final=0.056679, cm_window=0.056555..0.1084, bias_settle_us=0.21, tran_cpu_s=100.6 |
+| rise | ff_low_supply | bfe8ae3 | 0 | aux_rise, met on the schematic: 3.376883 us (at most 8) at ff_low_supply vsrc=0.15<br>source_power, met on the schematic: 0.1143638 mW (at most 0.6) at ff_low_supply vsrc=0.15<br>en_rise, met on the schematic: 0.6717189 V (at most 0.75) at ff_low_supply vsrc=0.15 | ff_low_supply vsrc=0.15: t_cross=3.3769e-06, i_rise=-0.00076243, t_aux_us=3.3769, p_src_mw=0.11436, vaux_end_v=0.81004, t_en=2.1072e-06, en_at=0.67172, en_rise_v=0.67172, cm_final=0.036181, cm_window=0.036113..0.095156, bias_settle_us=0.26, tran_cpu_s=149.52 |
+| rise | ss_high_supply | bfe8ae3 | 0 | aux_rise, met on the schematic: 6.785992 us (at most 8) at ss_high_supply vsrc=0.15<br>source_power, met on the schematic: 0.04745163 mW (at most 0.6) at ss_high_supply vsrc=0.15<br>en_rise, met on the schematic: 0.731177 V (at most 0.75) at ss_high_supply vsrc=0.15 | ss_high_supply vsrc=0.15: t_cross=6.786e-06, i_rise=-0.00031634, t_aux_us=6.786, p_src_mw=0.047452, vaux_end_v=0.81001, t_en=5.0103e-06, en_at=0.73118, en_rise_v=0.73118, cm_final=0.0847, cm_window=0.084564..0.12755, bias_settle_us=0.26, tran_cpu_s=264.52 |
+| rise | ss_low_rc | bfe8ae3 | 0 | aux_rise, met on the schematic: 6.312921 us (at most 8) at ss_low_rc vsrc=0.15<br>source_power, met on the schematic: 0.05136645 mW (at most 0.6) at ss_low_rc vsrc=0.15<br>en_rise, met on the schematic: 0.732447 V (at most 0.75) at ss_low_rc vsrc=0.15 | ss_low_rc vsrc=0.15: t_cross=6.3129e-06, i_rise=-0.00034244, t_aux_us=6.3129, p_src_mw=0.051366, vaux_end_v=0.81001, t_en=4.6135e-06, en_at=0.73245, en_rise_v=0.73245, cm_final=0.093299, cm_window=0.093167..0.12435, bias_settle_us=0.16, tran_cpu_s=233.77 |
+| rise | ff_high_rc | bfe8ae3 | 0 | aux_rise, met on the schematic: 3.388021 us (at most 8) at ff_high_rc vsrc=0.15<br>source_power, met on the schematic: 0.1102441 mW (at most 0.6) at ff_high_rc vsrc=0.15<br>en_rise, met on the schematic: 0.6736653 V (at most 0.75) at ff_high_rc vsrc=0.15 | ff_high_rc vsrc=0.15: t_cross=3.388e-06, i_rise=-0.00073496, t_aux_us=3.388, p_src_mw=0.11024, vaux_end_v=0.81002, t_en=2.2609e-06, en_at=0.67367, en_rise_v=0.67367, cm_final=0.029719, cm_window=0.029591..0.10184, bias_settle_us=0.51, tran_cpu_s=130.98 |
 | pump | ss_hot | 62a1340 | 0 | pump_load, met on the schematic: 1.538466 uA (at least 0.2) at ss_hot vsrc=0.15 | ss_hot vsrc=0.15: i_hold=1.5385e-06, swing_pp=0.59547, pump_ua_at_800mv=1.5385, swing_mv=595.47, tran_cpu_s=62.08 |
 | pump | ff_cold | 62a1340 | 0 | pump_load, met on the schematic: 2.252081 uA (at least 0.2) at ff_cold vsrc=0.15 | ff_cold vsrc=0.15: i_hold=2.2521e-06, swing_pp=0.64166, pump_ua_at_800mv=2.2521, swing_mv=641.66, tran_cpu_s=66.35 |
 | pump | ff_low_supply | 62a1340 | 0 | pump_load, met on the schematic: 1.299753 uA (at least 0.2) at ff_low_supply vsrc=0.15 | ff_low_supply vsrc=0.15: i_hold=1.2998e-06, swing_pp=0.57034, pump_ua_at_800mv=1.2998, swing_mv=570.34, tran_cpu_s=60.71 |
 | pump | ss_high_supply | 62a1340 | 0 | pump_load, met on the schematic: 0.8100363 uA (at least 0.2) at ss_high_supply vsrc=0.15 | ss_high_supply vsrc=0.15: i_hold=8.1004e-07, swing_pp=0.6318, pump_ua_at_800mv=0.81004, swing_mv=631.8, tran_cpu_s=63.97 |
 | pump | ss_low_rc | 62a1340 | 0 | pump_load, met on the schematic: 0.6144037 uA (at least 0.2) at ss_low_rc vsrc=0.15 | ss_low_rc vsrc=0.15: i_hold=6.144e-07, swing_pp=0.62899, pump_ua_at_800mv=0.6144, swing_mv=628.99, tran_cpu_s=67.28 |
 | pump | ff_high_rc | 62a1340 | 0 | pump_load, met on the schematic: 2.105781 uA (at least 0.2) at ff_high_rc vsrc=0.15 | ff_high_rc vsrc=0.15: i_hold=2.1058e-06, swing_pp=0.57875, pump_ua_at_800mv=2.1058, swing_mv=578.75, tran_cpu_s=64.4 |
-| pgood | ss_hot | ffedb4d | 0 | pg_trip, met on the schematic: 0.5795017 V (at least 0.55, at most 0.75) at ss_hot<br>pg_trip_mismatch, met on the schematic: 0.5526768 V (at least 0.55, at most 0.75) at ss_hot sample 12<br> 20 values from 0.55268 to 0.59184<br>pg_startup, met on the schematic: 0.08461283 V (at most 0.15) at ss_hot<br>pg_fall, met on the schematic: 0.3753503 V (at least 0.3) at ss_hot<br>pg_hysteresis, met on the schematic: 204.1514 mV (at least 50) at ss_hot<br>pg_hysteresis_mismatch, met on the schematic: 161.3504 mV (at least 50) at ss_hot sample 9<br> 20 values from 161.35 to 274.84<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_hot<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_hot sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.252945e-10 V (at most 0) at ss_hot<br>pg_quiescent, met on the schematic: 0.08220647 uA (at most 0.2) at ss_hot | ss_hot: trip_at=0.5795, vaux_current=-8.2206e-08, trip_v=0.5795, iq_ua=0.082206, fall_at=0.37535, fall_v=0.37535, hysteresis_mv=204.15, half_at=5.2036e-07, glitch_max=0.084613, glitch_v=0.084613, open_at=6.6053e-07..1.3162e-06, dyn_fast_at=0.73917, dyn_trip_fast_v=0.73917, dyn_slow_at=0.69965, dyn_trip_slow_v=0.69965, dyn_trip_v=0.73917, first_rise=0.0011897, en_edges=0, low_end=0.0010105, low_hold_v=-1.2529e-10, tran_cpu_s=8.12<br>ss_hot mismatch: trip_at=0.55268..0.59184(sigma 0.0156), vaux_current=-8.2875e-08..-8.1048e-08(sigma 4.97e-10), trip_v=0.55268..0.59184(sigma 0.0156), iq_ua=0.081048..0.082875(sigma 0.000497), fall_at=0.27915..0.43049(sigma 0.0422), fall_v=0.27915..0.43049(sigma 0.0422), hysteresis_mv=161.35..274.84(sigma 33.1), half_at=5.2036e-07..5.2036e-07(sigma 1.65e-12), glitch_max=0.082953..0.089053(sigma 0.00146), glitch_v=0.082953..0.089053(sigma 0.00146), open_at=6.6051e-07..1.3162e-06(sigma 3.32e-07), dyn_fast_at=0.73226..0.74324(sigma 0.00314), dyn_trip_fast_v=0.73226..0.74324(sigma 0.00314), dyn_slow_at=0.69104..0.70394(sigma 0.00387), dyn_trip_slow_v=0.69104..0.70394(sigma 0.00387), dyn_trip_v=0.73226..0.74324(sigma 0.00314), first_rise=0.0011196..0.0012195(sigma 3.14e-05), en_edges=0, low_end=0.0010102..0.0010111(sigma 2.88e-07), low_hold_v=-1.3606e-10..-1.0859e-10(sigma 9.06e-12), tran_cpu_s=7.93..41.86(sigma 8.14) |
-| pgood | ff_cold | ffedb4d | 0 | pg_trip, met on the schematic: 0.6391767 V (at least 0.55, at most 0.75) at ff_cold<br>pg_trip_mismatch, met on the schematic: 0.6162278 V (at least 0.55, at most 0.75) at ff_cold sample 12<br> 20 values from 0.61623 to 0.65042<br>pg_startup, met on the schematic: 0.09142392 V (at most 0.15) at ff_cold<br>pg_fall, met on the schematic: 0.5549378 V (at least 0.3) at ff_cold<br>pg_hysteresis, met on the schematic: 84.2389 mV (at least 50) at ff_cold<br>pg_hysteresis_mismatch, met on the schematic: 80.8224 mV (at least 50) at ff_cold sample 9<br> 20 values from 80.822 to 94.985<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_cold<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_cold sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.331853e-10 V (at most 0) at ff_cold<br>pg_quiescent, met on the schematic: 0.1270917 uA (at most 0.2) at ff_cold | ff_cold: trip_at=0.63918, vaux_current=-1.2709e-07, trip_v=0.63918, iq_ua=0.12709, fall_at=0.55494, fall_v=0.55494, hysteresis_mv=84.239, half_at=5.2038e-07, glitch_max=0.091424, glitch_v=0.091424, open_at=6.6019e-07..1.3155e-06, dyn_fast_at=0.749, dyn_trip_fast_v=0.749, dyn_slow_at=0.71199, dyn_trip_slow_v=0.71199, dyn_trip_v=0.749, first_rise=0.0013626, en_edges=0, low_end=0.0010088, low_hold_v=-1.3319e-10, tran_cpu_s=8.49<br>ff_cold mismatch: trip_at=0.61623..0.65042(sigma 0.0106), vaux_current=-1.2841e-07..-1.2528e-07(sigma 7.95e-10), trip_v=0.61623..0.65042(sigma 0.0106), iq_ua=0.12528..0.12841(sigma 0.000795), fall_at=0.52124..0.5696(sigma 0.0124), fall_v=0.52124..0.5696(sigma 0.0124), hysteresis_mv=80.822..94.985(sigma 4), half_at=5.2037e-07..5.2038e-07(sigma 2.83e-12), glitch_max=0.089788..0.094978(sigma 0.00116), glitch_v=0.089788..0.094978(sigma 0.00116), open_at=6.6018e-07..1.3155e-06(sigma 3.32e-07), dyn_fast_at=0.74119..0.75265(sigma 0.00335), dyn_trip_fast_v=0.74119..0.75265(sigma 0.00335), dyn_slow_at=0.70497..0.7159(sigma 0.00322), dyn_trip_slow_v=0.70497..0.7159(sigma 0.00322), dyn_trip_v=0.74119..0.75265(sigma 0.00335), first_rise=0.0012947..0.0013968(sigma 3.14e-05), en_edges=0, low_end=0.0010085..0.0010093(sigma 2.45e-07), low_hold_v=-1.3407e-10..-1.2061e-10(sigma 4.2e-12), tran_cpu_s=8.04..9.02(sigma 0.244) |
-| pgood | ff_low_supply | ffedb4d | 0 | pg_trip, met on the schematic: 0.5955145 V (at least 0.55, at most 0.75) at ff_low_supply<br>pg_trip_mismatch, met on the schematic: 0.5689624 V (at least 0.55, at most 0.75) at ff_low_supply sample 12<br> 20 values from 0.56896 to 0.60575<br>pg_startup, met on the schematic: 0.06285679 V (at most 0.15) at ff_low_supply<br>pg_fall, met on the schematic: 0.4770267 V (at least 0.3) at ff_low_supply<br>pg_hysteresis, met on the schematic: 118.4878 mV (at least 50) at ff_low_supply<br>pg_hysteresis_mismatch, met on the schematic: 106.8053 mV (at least 50) at ff_low_supply sample 19<br> 20 values from 106.81 to 142.23<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_low_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_low_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.253085e-10 V (at most 0) at ff_low_supply<br>pg_quiescent, met on the schematic: 0.1641574 uA (at most 0.2) at ff_low_supply | ff_low_supply: trip_at=0.59551, vaux_current=-1.6416e-07, trip_v=0.59551, iq_ua=0.16416, fall_at=0.47703, fall_v=0.47703, hysteresis_mv=118.49, half_at=5.2041e-07, glitch_max=0.062857, glitch_v=0.062857, open_at=6.6058e-07..1.3164e-06, dyn_fast_at=0.70272, dyn_trip_fast_v=0.70272, dyn_slow_at=0.66736, dyn_trip_slow_v=0.66736, dyn_trip_v=0.70272, first_rise=0.0012728, en_edges=0, low_end=0.001019, low_hold_v=-1.2531e-10, tran_cpu_s=9.07<br>ff_low_supply mismatch: trip_at=0.56896..0.60575(sigma 0.0105), vaux_current=-1.8823e-07..-1.5574e-07(sigma 7.56e-09), trip_v=0.56896..0.60575(sigma 0.0105), iq_ua=0.15574..0.18823(sigma 0.00756), fall_at=0.43838..0.49341(sigma 0.0169), fall_v=0.43838..0.49341(sigma 0.0169), hysteresis_mv=106.81..142.23(sigma 10.9), half_at=5.2041e-07..5.2042e-07(sigma 1.42e-12), glitch_max=0.061418..0.066197(sigma 0.00114), glitch_v=0.061418..0.066197(sigma 0.00114), open_at=6.6055e-07..1.3165e-06(sigma 3.32e-07), dyn_fast_at=0.69178..0.70826(sigma 0.00502), dyn_trip_fast_v=0.69178..0.70826(sigma 0.00502), dyn_slow_at=0.65687..0.6719(sigma 0.00438), dyn_trip_slow_v=0.65687..0.6719(sigma 0.00438), dyn_trip_v=0.69178..0.70826(sigma 0.00502), first_rise=0.0011981..0.0013031(sigma 3.06e-05), en_edges=0, low_end=0.0010183..0.0010205(sigma 6.33e-07), low_hold_v=-1.3884e-10..-1.0754e-10(sigma 7.87e-12), tran_cpu_s=8.49..19.17(sigma 2.55) |
-| pgood | ss_high_supply | ffedb4d | 0 | pg_trip, met on the schematic: 0.6617134 V (at least 0.55, at most 0.75) at ss_high_supply<br>pg_trip_mismatch, met on the schematic: 0.6744953 V (at least 0.55, at most 0.75) at ss_high_supply sample 9<br> 20 values from 0.63647 to 0.6745<br>pg_startup, met on the schematic: 0.1153251 V (at most 0.15) at ss_high_supply<br>pg_fall, met on the schematic: 0.5479803 V (at least 0.3) at ss_high_supply<br>pg_hysteresis, met on the schematic: 113.7331 mV (at least 50) at ss_high_supply<br>pg_hysteresis_mismatch, met on the schematic: 106.5217 mV (at least 50) at ss_high_supply sample 9<br> 20 values from 106.52 to 150.29<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_high_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_high_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.207409e-10 V (at most 0) at ss_high_supply<br>pg_quiescent, met on the schematic: 0.07519765 uA (at most 0.2) at ss_high_supply | ss_high_supply: trip_at=0.66171, vaux_current=-7.5198e-08, trip_v=0.66171, iq_ua=0.075198, fall_at=0.54798, fall_v=0.54798, hysteresis_mv=113.73, half_at=5.2033e-07, glitch_max=0.11533, glitch_v=0.11533, open_at=6.6029e-07..1.3156e-06, dyn_fast_at=0.79409, dyn_trip_fast_v=0.79409, dyn_slow_at=0.75617, dyn_trip_slow_v=0.75617, dyn_trip_v=0.79409, first_rise=0.0013771, en_edges=0, low_end=0.0010057, low_hold_v=-1.2074e-10, tran_cpu_s=7.56<br>ss_high_supply mismatch: trip_at=0.63647..0.6745(sigma 0.0119), vaux_current=-7.5997e-08..-7.3938e-08(sigma 5.32e-10), trip_v=0.63647..0.6745(sigma 0.0119), iq_ua=0.073938..0.075997(sigma 0.000532), fall_at=0.48636..0.56797(sigma 0.0206), fall_v=0.48636..0.56797(sigma 0.0206), hysteresis_mv=106.52..150.29(sigma 10.4), half_at=5.2033e-07..5.2034e-07(sigma 2.34e-12), glitch_max=0.11322..0.12083(sigma 0.00187), glitch_v=0.11322..0.12083(sigma 0.00187), open_at=6.6028e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.7879..0.79748(sigma 0.00259), dyn_trip_fast_v=0.7879..0.79748(sigma 0.00259), dyn_slow_at=0.74988..0.75995(sigma 0.00274), dyn_trip_slow_v=0.74988..0.75995(sigma 0.00274), dyn_trip_v=0.7879..0.79748(sigma 0.00259), first_rise=0.0013117..0.0014122(sigma 3.16e-05), en_edges=0, low_end=0.0010056..0.0010059(sigma 8.94e-08), low_hold_v=-1.2438e-10..-1.1553e-10(sigma 2.95e-12), tran_cpu_s=7.26..8.87(sigma 0.453) |
-| pgood | ss_low_rc | ffedb4d | 0 | pg_trip, met on the schematic: 0.6615699 V (at least 0.55, at most 0.75) at ss_low_rc<br>pg_trip_mismatch, met on the schematic: 0.6744951 V (at least 0.55, at most 0.75) at ss_low_rc sample 9<br> 20 values from 0.63647 to 0.6745<br>pg_startup, met on the schematic: 0.1124859 V (at most 0.15) at ss_low_rc<br>pg_fall, met on the schematic: 0.5476244 V (at least 0.3) at ss_low_rc<br>pg_hysteresis, met on the schematic: 113.9455 mV (at least 50) at ss_low_rc<br>pg_hysteresis_mismatch, met on the schematic: 106.521 mV (at least 50) at ss_low_rc sample 9<br> 20 values from 106.52 to 150.21<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_low_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_low_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.207409e-10 V (at most 0) at ss_low_rc<br>pg_quiescent, met on the schematic: 0.07519765 uA (at most 0.2) at ss_low_rc | ss_low_rc: trip_at=0.66157, vaux_current=-7.5198e-08, trip_v=0.66157, iq_ua=0.075198, fall_at=0.54762, fall_v=0.54762, hysteresis_mv=113.95, half_at=5.2033e-07, glitch_max=0.11249, glitch_v=0.11249, open_at=6.6029e-07..1.3156e-06, dyn_fast_at=0.79409, dyn_trip_fast_v=0.79409, dyn_slow_at=0.75617, dyn_trip_slow_v=0.75617, dyn_trip_v=0.79409, first_rise=0.0013771, en_edges=0, low_end=0.0010057, low_hold_v=-1.2074e-10, tran_cpu_s=7.83<br>ss_low_rc mismatch: trip_at=0.63647..0.6745(sigma 0.0119), vaux_current=-7.5997e-08..-7.3938e-08(sigma 5.32e-10), trip_v=0.63647..0.6745(sigma 0.0119), iq_ua=0.073938..0.075997(sigma 0.000532), fall_at=0.48634..0.56797(sigma 0.0206), fall_v=0.48634..0.56797(sigma 0.0206), hysteresis_mv=106.52..150.21(sigma 10.5), half_at=5.2033e-07..5.2034e-07(sigma 2.33e-12), glitch_max=0.11044..0.11787(sigma 0.00183), glitch_v=0.11044..0.11787(sigma 0.00183), open_at=6.6028e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.7879..0.79748(sigma 0.00259), dyn_trip_fast_v=0.7879..0.79748(sigma 0.00259), dyn_slow_at=0.74988..0.75995(sigma 0.00274), dyn_trip_slow_v=0.74988..0.75995(sigma 0.00274), dyn_trip_v=0.7879..0.79748(sigma 0.00259), first_rise=0.0013117..0.0014122(sigma 3.16e-05), en_edges=0, low_end=0.0010056..0.0010059(sigma 8.94e-08), low_hold_v=-1.2438e-10..-1.1582e-10(sigma 2.8e-12), tran_cpu_s=7.43..10.19(sigma 0.625) |
-| pgood | ff_high_rc | ffedb4d | 0 | pg_trip, met on the schematic: 0.5954156 V (at least 0.55, at most 0.75) at ff_high_rc<br>pg_trip_mismatch, met on the schematic: 0.5690383 V (at least 0.55, at most 0.75) at ff_high_rc sample 12<br> 20 values from 0.56904 to 0.60575<br>pg_startup, met on the schematic: 0.06452931 V (at most 0.15) at ff_high_rc<br>pg_fall, met on the schematic: 0.4772778 V (at least 0.3) at ff_high_rc<br>pg_hysteresis, met on the schematic: 118.1378 mV (at least 50) at ff_high_rc<br>pg_hysteresis_mismatch, met on the schematic: 106.3918 mV (at least 50) at ff_high_rc sample 19<br> 20 values from 106.39 to 141.65<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_high_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_high_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.253085e-10 V (at most 0) at ff_high_rc<br>pg_quiescent, met on the schematic: 0.1641574 uA (at most 0.2) at ff_high_rc | ff_high_rc: trip_at=0.59542, vaux_current=-1.6416e-07, trip_v=0.59542, iq_ua=0.16416, fall_at=0.47728, fall_v=0.47728, hysteresis_mv=118.14, half_at=5.2041e-07, glitch_max=0.064529, glitch_v=0.064529, open_at=6.6058e-07..1.3164e-06, dyn_fast_at=0.70272, dyn_trip_fast_v=0.70272, dyn_slow_at=0.66736, dyn_trip_slow_v=0.66736, dyn_trip_v=0.70272, first_rise=0.0012728, en_edges=0, low_end=0.001019, low_hold_v=-1.2531e-10, tran_cpu_s=8.82<br>ff_high_rc mismatch: trip_at=0.56904..0.60575(sigma 0.0105), vaux_current=-1.8823e-07..-1.5574e-07(sigma 7.56e-09), trip_v=0.56904..0.60575(sigma 0.0105), iq_ua=0.15574..0.18823(sigma 0.00756), fall_at=0.43842..0.49323(sigma 0.0168), fall_v=0.43842..0.49323(sigma 0.0168), hysteresis_mv=106.39..141.65(sigma 10.8), half_at=5.2041e-07..5.2042e-07(sigma 1.43e-12), glitch_max=0.063045..0.06796(sigma 0.00117), glitch_v=0.063045..0.06796(sigma 0.00117), open_at=6.6055e-07..1.3165e-06(sigma 3.32e-07), dyn_fast_at=0.69178..0.70826(sigma 0.00502), dyn_trip_fast_v=0.69178..0.70826(sigma 0.00502), dyn_slow_at=0.65687..0.67189(sigma 0.00438), dyn_trip_slow_v=0.65687..0.67189(sigma 0.00438), dyn_trip_v=0.69178..0.70826(sigma 0.00502), first_rise=0.0011981..0.0013031(sigma 3.06e-05), en_edges=0, low_end=0.0010183..0.0010205(sigma 6.33e-07), low_hold_v=-1.3884e-10..-1.0754e-10(sigma 7.87e-12), tran_cpu_s=8.38..21.85(sigma 2.9) |
+| pgood | ss_hot | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.5866104 V (at least 0.55, at most 0.75) at ss_hot<br>pg_trip_mismatch, met on the schematic: 0.560574 V (at least 0.55, at most 0.75) at ss_hot sample 19<br> 20 values from 0.56057 to 0.59784<br>pg_startup, met on the schematic: 0.07798711 V (at most 0.15) at ss_hot<br>pg_fall, met on the schematic: 0.3576594 V (at least 0.3) at ss_hot<br>pg_hysteresis, met on the schematic: 228.951 mV (at least 50) at ss_hot<br>pg_hysteresis_mismatch, met on the schematic: 190.1588 mV (at least 50) at ss_hot sample 9<br> 20 values from 190.16 to 287.36<br>pg_trip_mismatch_hot, met on the schematic: 0.560574 V (at least 0.55, at most 0.75) at ss_hot temp=70 sample 19<br> 20 values from 0.56057 to 0.59784<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_hot<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_hot sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.488165e-10 V (at most 0) at ss_hot<br>pg_quiescent, met on the schematic: 0.08226796 uA (at most 0.2) at ss_hot | ss_hot: trip_at=0.58661, vaux_current=-8.2268e-08, trip_v=0.58661, iq_ua=0.082268, fall_at=0.35766, fall_v=0.35766, hysteresis_mv=228.95, half_at=5.2035e-07, glitch_max=0.077987, glitch_v=0.077987, open_at=6.6007e-07..1.3153e-06, dyn_fast_at=0.72575, dyn_trip_fast_v=0.72575, dyn_slow_at=0.68873, dyn_trip_slow_v=0.68873, dyn_trip_v=0.72575, first_rise=0.0012167, en_edges=0, low_end=0.0010117, low_hold_v=-1.4882e-10, tran_cpu_s=8.9<br>ss_hot mismatch: trip_at=0.56057..0.59784(sigma 0.0121), vaux_current=-8.294e-08..-8.1106e-08(sigma 4.98e-10), trip_v=0.56057..0.59784(sigma 0.0121), iq_ua=0.081106..0.08294(sigma 0.000498), fall_at=0.27357..0.40555(sigma 0.0361), fall_v=0.27357..0.40555(sigma 0.0361), hysteresis_mv=190.16..287.36(sigma 29.5), half_at=5.2035e-07..5.2035e-07(sigma 1.75e-12), glitch_max=0.07654..0.082385(sigma 0.00144), glitch_v=0.07654..0.082385(sigma 0.00144), open_at=6.6006e-07..1.3153e-06(sigma 3.32e-07), dyn_fast_at=0.71834..0.73007(sigma 0.00327), dyn_trip_fast_v=0.71834..0.73007(sigma 0.00327), dyn_slow_at=0.67949..0.69362(sigma 0.0041), dyn_trip_slow_v=0.67949..0.69362(sigma 0.0041), dyn_trip_v=0.71834..0.73007(sigma 0.00327), first_rise=0.0011541..0.001245(sigma 2.98e-05), en_edges=0, low_end=0.0010113..0.0010124(sigma 3.08e-07), low_hold_v=-1.578e-10..-1.0042e-10(sigma 1.94e-11), tran_cpu_s=8.56..22.43(sigma 4.01)<br>ss_hot temp=70 mismatch: trip_at=0.56057..0.59784(sigma 0.0121), vaux_current=-8.294e-08..-8.1106e-08(sigma 4.98e-10), trip_v=0.56057..0.59784(sigma 0.0121), iq_ua=0.081106..0.08294(sigma 0.000498), fall_at=0.27357..0.40555(sigma 0.0361), fall_v=0.27357..0.40555(sigma 0.0361), hysteresis_mv=190.16..287.36(sigma 29.5), half_at=5.2035e-07..5.2035e-07(sigma 1.75e-12), glitch_max=0.07654..0.082385(sigma 0.00144), glitch_v=0.07654..0.082385(sigma 0.00144), open_at=6.6006e-07..1.3153e-06(sigma 3.32e-07), dyn_fast_at=0.71834..0.73007(sigma 0.00327), dyn_trip_fast_v=0.71834..0.73007(sigma 0.00327), dyn_slow_at=0.67949..0.69362(sigma 0.0041), dyn_trip_slow_v=0.67949..0.69362(sigma 0.0041), dyn_trip_v=0.71834..0.73007(sigma 0.00327), first_rise=0.0011541..0.001245(sigma 2.98e-05), en_edges=0, low_end=0.0010113..0.0010124(sigma 3.08e-07), low_hold_v=-1.578e-10..-1.0042e-10(sigma 1.94e-11), tran_cpu_s=8.8..21.2(sigma 3.68) |
+| pgood | ff_cold | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.6469742 V (at least 0.55, at most 0.75) at ff_cold<br>pg_trip_mismatch, met on the schematic: 0.6255774 V (at least 0.55, at most 0.75) at ff_cold sample 12<br> 20 values from 0.62558 to 0.65654<br>pg_startup, met on the schematic: 0.08354711 V (at most 0.15) at ff_cold<br>pg_fall, met on the schematic: 0.5556399 V (at least 0.3) at ff_cold<br>pg_hysteresis, met on the schematic: 91.3343 mV (at least 50) at ff_cold<br>pg_hysteresis_mismatch, met on the schematic: 85.0199 mV (at least 50) at ff_cold sample 5<br> 20 values from 85.02 to 98.834<br>pg_trip_mismatch_hot, met on the schematic: 0.5609284 V (at least 0.55, at most 0.75) at ff_cold temp=70 sample 12<br> 20 values from 0.56093 to 0.59464<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_cold<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_cold sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.454163e-10 V (at most 0) at ff_cold<br>pg_quiescent, met on the schematic: 0.1270716 uA (at most 0.2) at ff_cold | ff_cold: trip_at=0.64697, vaux_current=-1.2707e-07, trip_v=0.64697, iq_ua=0.12707, fall_at=0.55564, fall_v=0.55564, hysteresis_mv=91.334, half_at=5.2036e-07, glitch_max=0.083547, glitch_v=0.083547, open_at=6.5974e-07..1.3145e-06, dyn_fast_at=0.73757, dyn_trip_fast_v=0.73757, dyn_slow_at=0.7037, dyn_trip_slow_v=0.7037, dyn_trip_v=0.73757, first_rise=0.0014074, en_edges=0, low_end=0.0010097, low_hold_v=-1.4542e-10, tran_cpu_s=9.04<br>ff_cold mismatch: trip_at=0.62558..0.65654(sigma 0.0103), vaux_current=-1.2825e-07..-1.2526e-07(sigma 7.88e-10), trip_v=0.62558..0.65654(sigma 0.0103), iq_ua=0.12526..0.12825(sigma 0.000788), fall_at=0.52674..0.56751(sigma 0.0107), fall_v=0.52674..0.56751(sigma 0.0107), hysteresis_mv=85.02..98.834(sigma 3.68), half_at=5.2036e-07..5.2037e-07(sigma 1.69e-12), glitch_max=0.082226..0.087845(sigma 0.00134), glitch_v=0.082226..0.087845(sigma 0.00134), open_at=6.5972e-07..1.3146e-06(sigma 3.32e-07), dyn_fast_at=0.72984..0.74129(sigma 0.0033), dyn_trip_fast_v=0.72984..0.74129(sigma 0.0033), dyn_slow_at=0.69641..0.70759(sigma 0.00331), dyn_trip_slow_v=0.69641..0.70759(sigma 0.00331), dyn_trip_v=0.72984..0.74129(sigma 0.0033), first_rise=0.0013385..0.0014418(sigma 3.36e-05), en_edges=0, low_end=0.0010094..0.0010103(sigma 2.74e-07), low_hold_v=-1.5086e-10..-1.2467e-10(sigma 1.07e-11), tran_cpu_s=8.99..11.69(sigma 0.778)<br>ff_cold temp=70 mismatch: trip_at=0.56093..0.59464(sigma 0.0104), vaux_current=-1.8269e-07..-1.531e-07(sigma 6.87e-09), trip_v=0.56093..0.59464(sigma 0.0104), iq_ua=0.1531..0.18269(sigma 0.00687), fall_at=0.42453..0.49432(sigma 0.0179), fall_v=0.42453..0.49432(sigma 0.0179), hysteresis_mv=86.212..141.85(sigma 15.7), half_at=5.204e-07..5.2041e-07(sigma 1.87e-12), glitch_max=0.058579..0.063166(sigma 0.00107), glitch_v=0.058579..0.063166(sigma 0.00107), open_at=6.601e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.67319..0.69271(sigma 0.00595), dyn_trip_fast_v=0.67319..0.69271(sigma 0.00595), dyn_slow_at=0.64306..0.65917(sigma 0.00478), dyn_trip_slow_v=0.64306..0.65917(sigma 0.00478), dyn_trip_v=0.67319..0.69271(sigma 0.00595), first_rise=0.0011877..0.0012859(sigma 3.04e-05), en_edges=0, low_end=0.0010213..0.0010237(sigma 6.86e-07), low_hold_v=-1.6816e-10..-1.0237e-10(sigma 1.89e-11), tran_cpu_s=9.33..53.93(sigma 9.91) |
+| pgood | ff_low_supply | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.5845656 V (at least 0.55, at most 0.75) at ff_low_supply<br>pg_trip_mismatch, met on the schematic: 0.5609665 V (at least 0.55, at most 0.75) at ff_low_supply sample 12<br> 20 values from 0.56097 to 0.5946<br>pg_startup, met on the schematic: 0.05849293 V (at most 0.15) at ff_low_supply<br>pg_fall, met on the schematic: 0.4665109 V (at least 0.3) at ff_low_supply<br>pg_hysteresis, met on the schematic: 118.0547 mV (at least 50) at ff_low_supply<br>pg_hysteresis_mismatch, met on the schematic: 85.8588 mV (at least 50) at ff_low_supply sample 17<br> 20 values from 85.859 to 142.26<br>pg_trip_mismatch_hot, met on the schematic: 0.5609665 V (at least 0.55, at most 0.75) at ff_low_supply temp=70 sample 12<br> 20 values from 0.56097 to 0.5946<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_low_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_low_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.093796e-10 V (at most 0) at ff_low_supply<br>pg_quiescent, met on the schematic: 0.1606313 uA (at most 0.2) at ff_low_supply | ff_low_supply: trip_at=0.58457, vaux_current=-1.6063e-07, trip_v=0.58457, iq_ua=0.16063, fall_at=0.46651, fall_v=0.46651, hysteresis_mv=118.05, half_at=5.204e-07, glitch_max=0.058493, glitch_v=0.058493, open_at=6.6013e-07..1.3156e-06, dyn_fast_at=0.68641, dyn_trip_fast_v=0.68641, dyn_slow_at=0.654, dyn_trip_slow_v=0.654, dyn_trip_v=0.68641, first_rise=0.001256, en_edges=0, low_end=0.0010221, low_hold_v=-1.0938e-10, tran_cpu_s=10.39<br>ff_low_supply mismatch: trip_at=0.56097..0.5946(sigma 0.0104), vaux_current=-1.8269e-07..-1.531e-07(sigma 6.87e-09), trip_v=0.56097..0.5946(sigma 0.0104), iq_ua=0.1531..0.18269(sigma 0.00687), fall_at=0.42453..0.49473(sigma 0.0179), fall_v=0.42453..0.49473(sigma 0.0179), hysteresis_mv=85.859..142.26(sigma 15.7), half_at=5.204e-07..5.2041e-07(sigma 1.87e-12), glitch_max=0.057088..0.061534(sigma 0.00104), glitch_v=0.057088..0.061534(sigma 0.00104), open_at=6.601e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.67323..0.69269(sigma 0.00595), dyn_trip_fast_v=0.67323..0.69269(sigma 0.00595), dyn_slow_at=0.64306..0.65918(sigma 0.00478), dyn_trip_slow_v=0.64306..0.65918(sigma 0.00478), dyn_trip_v=0.67323..0.69269(sigma 0.00595), first_rise=0.0011877..0.0012858(sigma 3.04e-05), en_edges=0, low_end=0.0010213..0.0010237(sigma 6.86e-07), low_hold_v=-1.6816e-10..-1.0237e-10(sigma 1.89e-11), tran_cpu_s=9.27..56.14(sigma 10.4)<br>ff_low_supply temp=70 mismatch: trip_at=0.56097..0.5946(sigma 0.0104), vaux_current=-1.8269e-07..-1.531e-07(sigma 6.87e-09), trip_v=0.56097..0.5946(sigma 0.0104), iq_ua=0.1531..0.18269(sigma 0.00687), fall_at=0.42453..0.49473(sigma 0.0179), fall_v=0.42453..0.49473(sigma 0.0179), hysteresis_mv=85.859..142.26(sigma 15.7), half_at=5.204e-07..5.2041e-07(sigma 1.87e-12), glitch_max=0.057088..0.061534(sigma 0.00104), glitch_v=0.057088..0.061534(sigma 0.00104), open_at=6.601e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.67323..0.69269(sigma 0.00595), dyn_trip_fast_v=0.67323..0.69269(sigma 0.00595), dyn_slow_at=0.64306..0.65918(sigma 0.00478), dyn_trip_slow_v=0.64306..0.65918(sigma 0.00478), dyn_trip_v=0.67323..0.69269(sigma 0.00595), first_rise=0.0011877..0.0012858(sigma 3.04e-05), en_edges=0, low_end=0.0010213..0.0010237(sigma 6.86e-07), low_hold_v=-1.6816e-10..-1.0237e-10(sigma 1.89e-11), tran_cpu_s=10..57.04(sigma 10.4) |
+| pgood | ss_high_supply | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.6598523 V (at least 0.55, at most 0.75) at ss_high_supply<br>pg_trip_mismatch, met on the schematic: 0.6696179 V (at least 0.55, at most 0.75) at ss_high_supply sample 7<br> 20 values from 0.63749 to 0.66962<br>pg_startup, met on the schematic: 0.1046073 V (at most 0.15) at ss_high_supply<br>pg_fall, met on the schematic: 0.5484795 V (at least 0.3) at ss_high_supply<br>pg_hysteresis, met on the schematic: 111.3728 mV (at least 50) at ss_high_supply<br>pg_hysteresis_mismatch, met on the schematic: 104.7646 mV (at least 50) at ss_high_supply sample 9<br> 20 values from 104.76 to 140.09<br>pg_trip_mismatch_hot, met on the schematic: 0.5605644 V (at least 0.55, at most 0.75) at ss_high_supply temp=70 sample 19<br> 20 values from 0.56056 to 0.5977<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_high_supply<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_high_supply sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.230729e-10 V (at most 0) at ss_high_supply<br>pg_quiescent, met on the schematic: 0.07553548 uA (at most 0.2) at ss_high_supply | ss_high_supply: trip_at=0.65985, vaux_current=-7.5535e-08, trip_v=0.65985, iq_ua=0.075535, fall_at=0.54848, fall_v=0.54848, hysteresis_mv=111.37, half_at=5.2032e-07, glitch_max=0.10461, glitch_v=0.10461, open_at=6.5985e-07..1.3147e-06, dyn_fast_at=0.78094, dyn_trip_fast_v=0.78094, dyn_slow_at=0.74616, dyn_trip_slow_v=0.74616, dyn_trip_v=0.78094, first_rise=0.0013903, en_edges=0, low_end=0.001006, low_hold_v=-1.2307e-10, tran_cpu_s=8.61<br>ss_high_supply mismatch: trip_at=0.63749..0.66962(sigma 0.0107), vaux_current=-7.6336e-08..-7.4247e-08(sigma 5.47e-10), trip_v=0.63749..0.66962(sigma 0.0107), iq_ua=0.074247..0.076336(sigma 0.000547), fall_at=0.49795..0.56471(sigma 0.017), fall_v=0.49795..0.56471(sigma 0.017), hysteresis_mv=104.76..140.09(sigma 8.49), half_at=5.2031e-07..5.2032e-07(sigma 1.08e-12), glitch_max=0.10267..0.10969(sigma 0.00172), glitch_v=0.10267..0.10969(sigma 0.00172), open_at=6.5984e-07..1.3147e-06(sigma 3.32e-07), dyn_fast_at=0.77544..0.78398(sigma 0.00226), dyn_trip_fast_v=0.77544..0.78398(sigma 0.00226), dyn_slow_at=0.7405..0.74942(sigma 0.00241), dyn_trip_slow_v=0.7405..0.74942(sigma 0.00241), dyn_trip_v=0.77544..0.78398(sigma 0.00226), first_rise=0.0013293..0.0014199(sigma 2.96e-05), en_edges=0, low_end=0.0010059..0.0010063(sigma 9.99e-08), low_hold_v=-1.4118e-10..-1.2189e-10(sigma 7.5e-12), tran_cpu_s=8.56..10.68(sigma 0.569)<br>ss_high_supply temp=70 mismatch: trip_at=0.56056..0.5977(sigma 0.0121), vaux_current=-8.294e-08..-8.1106e-08(sigma 4.98e-10), trip_v=0.56056..0.5977(sigma 0.0121), iq_ua=0.081106..0.08294(sigma 0.000498), fall_at=0.2736..0.40564(sigma 0.0361), fall_v=0.2736..0.40564(sigma 0.0361), hysteresis_mv=190.16..287.32(sigma 29.5), half_at=5.2035e-07..5.2035e-07(sigma 1.75e-12), glitch_max=0.078352..0.084363(sigma 0.00148), glitch_v=0.078352..0.084363(sigma 0.00148), open_at=6.6006e-07..1.3153e-06(sigma 3.32e-07), dyn_fast_at=0.71834..0.73009(sigma 0.00327), dyn_trip_fast_v=0.71834..0.73009(sigma 0.00327), dyn_slow_at=0.67948..0.69362(sigma 0.0041), dyn_trip_slow_v=0.67948..0.69362(sigma 0.0041), dyn_trip_v=0.71834..0.73009(sigma 0.00327), first_rise=0.0011541..0.001245(sigma 2.98e-05), en_edges=0, low_end=0.0010113..0.0010124(sigma 3.08e-07), low_hold_v=-1.578e-10..-1.0042e-10(sigma 1.97e-11), tran_cpu_s=9.06..24.2(sigma 4.16) |
+| pgood | ss_low_rc | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.659854 V (at least 0.55, at most 0.75) at ss_low_rc<br>pg_trip_mismatch, met on the schematic: 0.6696164 V (at least 0.55, at most 0.75) at ss_low_rc sample 7<br> 20 values from 0.63741 to 0.66962<br>pg_startup, met on the schematic: 0.1020218 V (at most 0.15) at ss_low_rc<br>pg_fall, met on the schematic: 0.5481696 V (at least 0.3) at ss_low_rc<br>pg_hysteresis, met on the schematic: 111.6844 mV (at least 50) at ss_low_rc<br>pg_hysteresis_mismatch, met on the schematic: 104.4602 mV (at least 50) at ss_low_rc sample 9<br> 20 values from 104.46 to 140.14<br>pg_trip_mismatch_hot, met on the schematic: 0.5605281 V (at least 0.55, at most 0.75) at ss_low_rc temp=70 sample 19<br> 20 values from 0.56053 to 0.59783<br>pg_single_rise, met on the schematic: 0 (at most 0) at ss_low_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ss_low_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.230729e-10 V (at most 0) at ss_low_rc<br>pg_quiescent, met on the schematic: 0.07553548 uA (at most 0.2) at ss_low_rc | ss_low_rc: trip_at=0.65985, vaux_current=-7.5535e-08, trip_v=0.65985, iq_ua=0.075535, fall_at=0.54817, fall_v=0.54817, hysteresis_mv=111.68, half_at=5.2032e-07, glitch_max=0.10202, glitch_v=0.10202, open_at=6.5986e-07..1.3147e-06, dyn_fast_at=0.78094, dyn_trip_fast_v=0.78094, dyn_slow_at=0.74616, dyn_trip_slow_v=0.74616, dyn_trip_v=0.78094, first_rise=0.0013903, en_edges=0, low_end=0.001006, low_hold_v=-1.2307e-10, tran_cpu_s=8.4<br>ss_low_rc mismatch: trip_at=0.63741..0.66962(sigma 0.0106), vaux_current=-7.6336e-08..-7.4247e-08(sigma 5.47e-10), trip_v=0.63741..0.66962(sigma 0.0106), iq_ua=0.074247..0.076336(sigma 0.000547), fall_at=0.49795..0.56498(sigma 0.0171), fall_v=0.49795..0.56498(sigma 0.0171), hysteresis_mv=104.46..140.14(sigma 8.49), half_at=5.2031e-07..5.2032e-07(sigma 1.07e-12), glitch_max=0.10013..0.10699(sigma 0.00168), glitch_v=0.10013..0.10699(sigma 0.00168), open_at=6.5985e-07..1.3147e-06(sigma 3.32e-07), dyn_fast_at=0.77544..0.78398(sigma 0.00226), dyn_trip_fast_v=0.77544..0.78398(sigma 0.00226), dyn_slow_at=0.7405..0.74942(sigma 0.00241), dyn_trip_slow_v=0.7405..0.74942(sigma 0.00241), dyn_trip_v=0.77544..0.78398(sigma 0.00226), first_rise=0.0013293..0.0014199(sigma 2.96e-05), en_edges=0, low_end=0.0010059..0.0010063(sigma 9.99e-08), low_hold_v=-1.4118e-10..-1.2189e-10(sigma 7.53e-12), tran_cpu_s=7.89..9.14(sigma 0.318)<br>ss_low_rc temp=70 mismatch: trip_at=0.56053..0.59783(sigma 0.0122), vaux_current=-8.294e-08..-8.1106e-08(sigma 4.98e-10), trip_v=0.56053..0.59783(sigma 0.0122), iq_ua=0.081106..0.08294(sigma 0.000498), fall_at=0.27357..0.40585(sigma 0.0362), fall_v=0.27357..0.40585(sigma 0.0362), hysteresis_mv=189.82..287.34(sigma 29.6), half_at=5.2035e-07..5.2035e-07(sigma 1.76e-12), glitch_max=0.076541..0.082387(sigma 0.00144), glitch_v=0.076541..0.082387(sigma 0.00144), open_at=6.6006e-07..1.3153e-06(sigma 3.32e-07), dyn_fast_at=0.71834..0.73009(sigma 0.00327), dyn_trip_fast_v=0.71834..0.73009(sigma 0.00327), dyn_slow_at=0.67949..0.69362(sigma 0.0041), dyn_trip_slow_v=0.67949..0.69362(sigma 0.0041), dyn_trip_v=0.71834..0.73009(sigma 0.00327), first_rise=0.0011541..0.001245(sigma 2.98e-05), en_edges=0, low_end=0.0010113..0.0010124(sigma 3.08e-07), low_hold_v=-1.578e-10..-1.0042e-10(sigma 1.94e-11), tran_cpu_s=8.71..24.22(sigma 4.73) |
+| pgood | ff_high_rc | bfe8ae3 | 0 | pg_trip, met on the schematic: 0.5845899 V (at least 0.55, at most 0.75) at ff_high_rc<br>pg_trip_mismatch, met on the schematic: 0.5610254 V (at least 0.55, at most 0.75) at ff_high_rc sample 12<br> 20 values from 0.56103 to 0.5946<br>pg_startup, met on the schematic: 0.06003289 V (at most 0.15) at ff_high_rc<br>pg_fall, met on the schematic: 0.4669755 V (at least 0.3) at ff_high_rc<br>pg_hysteresis, met on the schematic: 117.6144 mV (at least 50) at ff_high_rc<br>pg_hysteresis_mismatch, met on the schematic: 85.9445 mV (at least 50) at ff_high_rc sample 17<br> 20 values from 85.945 to 141.97<br>pg_trip_mismatch_hot, met on the schematic: 0.5610254 V (at least 0.55, at most 0.75) at ff_high_rc temp=70 sample 12<br> 20 values from 0.56103 to 0.5946<br>pg_single_rise, met on the schematic: 0 (at most 0) at ff_high_rc<br>pg_single_rise_mismatch, met on the schematic: 0 (at most 0) at ff_high_rc sample 1<br> 20 values from 0 to 0<br>pg_low_hold, met on the schematic: -1.093796e-10 V (at most 0) at ff_high_rc<br>pg_quiescent, met on the schematic: 0.1606313 uA (at most 0.2) at ff_high_rc | ff_high_rc: trip_at=0.58459, vaux_current=-1.6063e-07, trip_v=0.58459, iq_ua=0.16063, fall_at=0.46698, fall_v=0.46698, hysteresis_mv=117.61, half_at=5.204e-07, glitch_max=0.060033, glitch_v=0.060033, open_at=6.6013e-07..1.3156e-06, dyn_fast_at=0.68641, dyn_trip_fast_v=0.68641, dyn_slow_at=0.654, dyn_trip_slow_v=0.654, dyn_trip_v=0.68641, first_rise=0.0012561, en_edges=0, low_end=0.0010221, low_hold_v=-1.0938e-10, tran_cpu_s=9.79<br>ff_high_rc mismatch: trip_at=0.56103..0.5946(sigma 0.0104), vaux_current=-1.8269e-07..-1.531e-07(sigma 6.87e-09), trip_v=0.56103..0.5946(sigma 0.0104), iq_ua=0.1531..0.18269(sigma 0.00687), fall_at=0.42499..0.49464(sigma 0.0178), fall_v=0.42499..0.49464(sigma 0.0178), hysteresis_mv=85.945..141.97(sigma 15.7), half_at=5.204e-07..5.2041e-07(sigma 1.87e-12), glitch_max=0.058578..0.063164(sigma 0.00107), glitch_v=0.058578..0.063164(sigma 0.00107), open_at=6.601e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.67322..0.69271(sigma 0.00595), dyn_trip_fast_v=0.67322..0.69271(sigma 0.00595), dyn_slow_at=0.64306..0.65918(sigma 0.00478), dyn_trip_slow_v=0.64306..0.65918(sigma 0.00478), dyn_trip_v=0.67322..0.69271(sigma 0.00595), first_rise=0.0011877..0.0012858(sigma 3.04e-05), en_edges=0, low_end=0.0010213..0.0010237(sigma 6.86e-07), low_hold_v=-1.6816e-10..-1.0237e-10(sigma 1.89e-11), tran_cpu_s=9.06..43.59(sigma 7.8)<br>ff_high_rc temp=70 mismatch: trip_at=0.56103..0.5946(sigma 0.0104), vaux_current=-1.8269e-07..-1.531e-07(sigma 6.87e-09), trip_v=0.56103..0.5946(sigma 0.0104), iq_ua=0.1531..0.18269(sigma 0.00687), fall_at=0.42499..0.49464(sigma 0.0178), fall_v=0.42499..0.49464(sigma 0.0178), hysteresis_mv=85.945..141.97(sigma 15.7), half_at=5.204e-07..5.2041e-07(sigma 1.87e-12), glitch_max=0.058578..0.063164(sigma 0.00107), glitch_v=0.058578..0.063164(sigma 0.00107), open_at=6.601e-07..1.3156e-06(sigma 3.32e-07), dyn_fast_at=0.67322..0.69271(sigma 0.00595), dyn_trip_fast_v=0.67322..0.69271(sigma 0.00595), dyn_slow_at=0.64306..0.65918(sigma 0.00478), dyn_trip_slow_v=0.64306..0.65918(sigma 0.00478), dyn_trip_v=0.67322..0.69271(sigma 0.00595), first_rise=0.0011877..0.0012858(sigma 3.04e-05), en_edges=0, low_end=0.0010213..0.0010237(sigma 6.86e-07), low_hold_v=-1.6816e-10..-1.0237e-10(sigma 1.89e-11), tran_cpu_s=9.35..43.36(sigma 7.72) |
 | lshift | ss_hot | 62a1340 | 0 | pg18_without_source, met on the schematic: 1.079693e-06 V (at most 0.2) at ss_hot | ss_hot: out_noaux=1.0797e-06, out_low=1.067e-06, out_high=1.62, dd_low=-3.3483e-10, dd_high=-7.7121e-07, dd_max=-7.7369e-07, up_at=4.0055e-05, down_at=6.1413e-05, noaux_v=1.0797e-06, low_v=1.067e-06, high_v=1.62, idd_low_ua=0.00033483, idd_high_ua=0.77121, idd_max_ua=0.77369, rise_ns=45.02, fall_ns=1403.4 |
 | lshift | ff_cold | 62a1340 | 0 | pg18_without_source, met on the schematic: 1.227487e-06 V (at most 0.2) at ff_cold | ff_cold: out_noaux=1.2275e-06, out_low=1.2037e-06, out_high=1.98, dd_low=-7.6273e-10, dd_high=-2.1657e-06, dd_max=-2.1876e-06, up_at=4.0043e-05, down_at=6.0555e-05, noaux_v=1.2275e-06, low_v=1.2037e-06, high_v=1.98, idd_low_ua=0.00076273, idd_high_ua=2.1657, idd_max_ua=2.1876, rise_ns=33.2, fall_ns=544.97 |
 | lshift | ff_low_supply | 62a1340 | 0 | pg18_without_source, met on the schematic: 2.522466e-05 V (at most 0.2) at ff_low_supply | ff_low_supply: out_noaux=2.5225e-05, out_low=2.5186e-05, out_high=1.62, dd_low=-1.0855e-08, dd_high=-9.9107e-07, dd_max=-9.9348e-07, up_at=4.0029e-05, down_at=6.0935e-05, noaux_v=2.5225e-05, low_v=2.5186e-05, high_v=1.62, idd_low_ua=0.010855, idd_high_ua=0.99107, idd_max_ua=0.99348, rise_ns=19.34, fall_ns=925.14 |
